@@ -1,0 +1,2 @@
+class StrakelError(Exception):
+    pass

@@ -1,0 +1,302 @@
+import os
+import re
+from pathlib import Path
+
+from strakel.errors import StrakelError
+
+KIT = "ihp-sg13g2"
+REFERENCE_CELL = "sg13g2_inv_1"
+NWELL = (31, 0)
+PSD = (14, 0)
+ACTIV = (1, 0)
+CONT = (6, 0)
+
+
+def kit_root(kit):
+    if kit != KIT:
+        raise StrakelError(f"kit {kit} is not supported; strakel draws for {KIT} only")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise StrakelError("PDK_ROOT is not set")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise StrakelError(f"kit folder {root} does not exist")
+    return root
+
+
+def kit_files(kit):
+    root = kit_root(kit) / "libs.ref" / "sg13g2_stdcell"
+    return {
+        "cell_lef": root / "lef" / "sg13g2_stdcell.lef",
+        "tech_lef": root / "lef" / "sg13g2_tech.lef",
+        "gds": root / "gds" / "sg13g2_stdcell.gds",
+    }
+
+
+def _read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise StrakelError(f"cannot read {path}: {error.strerror}") from None
+
+
+def _block(text, opening, closing, path):
+    match = re.search(opening + r"(.*?)" + closing, text, re.S)
+    if not match:
+        raise StrakelError(f"{path}: no {opening.strip()} block")
+    return match.group(1)
+
+
+def _number(block, key, path, what):
+    match = re.search(r"^\s*" + key + r"\s+([-0-9.]+)\s*;", block, re.M)
+    if not match:
+        raise StrakelError(f"{path}: {what} has no {key}")
+    return float(match.group(1))
+
+
+def read_site(path):
+    text = _read_text(path)
+    block = _block(text, r"\bSITE\s+CoreSite\b", r"\bEND\s+CoreSite\b", path)
+    match = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block)
+    if not match:
+        raise StrakelError(f"{path}: SITE CoreSite has no SIZE")
+    return float(match.group(1)), float(match.group(2))
+
+
+def read_rails(path, cell=REFERENCE_CELL):
+    text = _read_text(path)
+    block = _block(text, r"\bMACRO\s+" + cell + r"\s", r"\bEND\s+" + cell + r"\b", path)
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", block)
+    if not size:
+        raise StrakelError(f"{path}: MACRO {cell} has no SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
+    rails = {}
+    for net, level in (("VSS", 0.0), ("VDD", height)):
+        pin = _block(block, r"\bPIN\s+" + net + r"\b", r"\bEND\s+" + net + r"\b", path)
+        rails_found = []
+        for rect in re.findall(r"RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;", pin):
+            x1, y1, x2, y2 = map(float, rect)
+            if abs(x1) < 1e-9 and abs(x2 - width) < 1e-9 and y1 < level < y2:
+                rails_found.append((y1, y2))
+        if len(rails_found) != 1:
+            raise StrakelError(f"{path}: MACRO {cell} pin {net} has no full-width rail across y = {level}")
+        low, high = rails_found[0]
+        if abs((low + high) / 2 - level) > 1e-6:
+            raise StrakelError(f"{path}: MACRO {cell} rail {net} is not centred on y = {level}")
+        rails[net] = round(high - low, 4)
+    if abs(rails["VSS"] - rails["VDD"]) > 1e-6:
+        raise StrakelError(f"{path}: MACRO {cell} rails differ in width")
+    return {"width": rails["VSS"], "cell_height": height}
+
+
+def read_tracks(path):
+    text = _read_text(path)
+    tracks = {}
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        block = _block(text, r"\bLAYER\s+" + layer + r"\s", r"\bEND\s+" + layer + r"\b", path)
+        direction = re.search(r"DIRECTION\s+(HORIZONTAL|VERTICAL)\s*;", block)
+        if not direction:
+            raise StrakelError(f"{path}: LAYER {layer} has no DIRECTION")
+        tracks[layer] = {
+            "direction": direction.group(1).lower(),
+            "pitch": _number(block, "PITCH", path, f"LAYER {layer}"),
+            "offset": _number(block, "OFFSET", path, f"LAYER {layer}"),
+            "width": _number(block, "WIDTH", path, f"LAYER {layer}"),
+        }
+    return tracks
+
+
+def _merged(layout, cell, layer):
+    import klayout.db as db
+
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    return [polygon.bbox() for polygon in region.each()]
+
+
+def read_gds_edges(path, cell_name=REFERENCE_CELL, cell_height=None):
+    import klayout.db as db
+
+    if not Path(path).is_file():
+        raise StrakelError(f"cannot read {path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        first = str(error).splitlines()[0] if str(error) else "unreadable"
+        raise StrakelError(f"{path}: not a readable GDS ({first})") from None
+    if not layout.has_cell(cell_name):
+        raise StrakelError(f"{path}: no cell {cell_name}")
+    cell = layout.cell(cell_name)
+    unit = layout.dbu
+    width_box = _merged(layout, cell, (189, 4))
+    if len(width_box) != 1:
+        raise StrakelError(f"{path}: {cell_name} has no single prBoundary (189/4)")
+    width = width_box[0].right * unit
+    height = width_box[0].top * unit
+    if cell_height is not None and abs(height - cell_height) > 1e-6:
+        raise StrakelError(f"{path}: {cell_name} is {height} um high, the LEF says {cell_height}")
+
+    wells = _merged(layout, cell, NWELL)
+    if len(wells) != 1:
+        raise StrakelError(f"{path}: {cell_name} has {len(wells)} NWell shapes, expected 1")
+    well = wells[0]
+
+    implants = sorted(_merged(layout, cell, PSD), key=lambda box: box.bottom)
+    if len(implants) != 2:
+        raise StrakelError(f"{path}: {cell_name} has {len(implants)} pSD shapes, expected 2")
+    tap_implant, pmos_implant = implants
+    if not tap_implant.bottom < 0 < tap_implant.top:
+        raise StrakelError(f"{path}: {cell_name} pSD does not cover the VSS tap strip")
+
+    actives = _merged(layout, cell, ACTIV)
+    full = [box for box in actives if box.left <= 0 and box.right * unit >= width - 1e-6]
+    ptap = [box for box in full if box.bottom < 0 < box.top]
+    ntap = [box for box in full if box.bottom * unit < height < box.top * unit]
+    if len(ptap) != 1 or len(ntap) != 1:
+        raise StrakelError(f"{path}: {cell_name} has no full-width tap strips on Activ")
+
+    contacts = sorted(_merged(layout, cell, CONT), key=lambda box: (box.bottom, box.left))
+    tap_contacts = [box for box in contacts if box.bottom < 0 < box.top]
+    if len(tap_contacts) < 2:
+        raise StrakelError(f"{path}: {cell_name} has fewer than two contacts on the VSS tap strip")
+
+    def um(value):
+        return round(value * unit, 4)
+
+    return {
+        "nwell": {
+            "bottom": um(well.bottom),
+            "top_above_row": round(um(well.top) - height, 4),
+            "side_extension": um(-well.left),
+        },
+        "psd": {
+            "tap_half_height": um(tap_implant.top),
+            "pmos_bottom": um(pmos_implant.bottom),
+            "pmos_top": um(pmos_implant.top),
+            "side_extension": um(-tap_implant.left),
+        },
+        "tap": {
+            "ptap_half_height": um(ptap[0].top),
+            "ntap_bottom": um(ntap[0].bottom),
+            "ntap_top": um(ntap[0].top),
+            "contact_size": um(tap_contacts[0].width()),
+            "contact_pitch": um(tap_contacts[1].left - tap_contacts[0].left),
+            "contact_offset": um(tap_contacts[0].left),
+        },
+    }
+
+
+def _toml_value(value):
+    if isinstance(value, str):
+        return '"' + value + '"'
+    if isinstance(value, float):
+        return repr(round(value, 4))
+    return str(value)
+
+
+def render(data):
+    lines = [
+        "# generated by strakel template from the kit's LEF and GDS; do not edit",
+        "# the NWell and pSD edges are read from the kit's GDS, because the kit's LEF has no well or implant layers",
+    ]
+    for section, values in data.items():
+        plain = {key: value for key, value in values.items() if not isinstance(value, dict)}
+        nested = {key: value for key, value in values.items() if isinstance(value, dict)}
+        lines.append("")
+        lines.append(f"[{section}]")
+        for key, value in plain.items():
+            lines.append(f"{key} = {_toml_value(value)}")
+        for name, table in nested.items():
+            lines.append("")
+            lines.append(f"[{section}.{name}]")
+            for key, value in table.items():
+                lines.append(f"{key} = {_toml_value(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def build(kit=KIT):
+    files = kit_files(kit)
+    site_width, site_height = read_site(files["cell_lef"])
+    rails = read_rails(files["cell_lef"])
+    if abs(rails["cell_height"] - site_height) > 1e-6:
+        raise StrakelError(f"{files['cell_lef']}: {REFERENCE_CELL} height differs from CoreSite")
+    tracks = read_tracks(files["tech_lef"])
+    edges = read_gds_edges(files["gds"], cell_height=site_height)
+
+    row = site_height
+    height = 2 * row
+    well = edges["nwell"]
+    implant = edges["psd"]
+    tap = edges["tap"]
+    return {
+        "kit": {"name": kit, "reference_cell": REFERENCE_CELL},
+        "site": {
+            "name": "DoubleSite",
+            "width": site_width,
+            "row_height": row,
+            "height": height,
+        },
+        "rails": {
+            "width": rails["width"],
+            "vss_bottom": 0.0,
+            "vdd": row,
+            "vss_top": height,
+        },
+        "tracks": {name: values for name, values in tracks.items()},
+        "nwell": {
+            "bottom": well["bottom"],
+            "top": round(2 * row - well["bottom"], 4),
+            "side_extension": well["side_extension"],
+            "kit_top_above_row": well["top_above_row"],
+        },
+        "psd": {
+            "side_extension": implant["side_extension"],
+            "ptap_bottom": {"bottom": -implant["tap_half_height"], "top": implant["tap_half_height"]},
+            "ptap_top": {
+                "bottom": round(height - implant["tap_half_height"], 4),
+                "top": round(height + implant["tap_half_height"], 4),
+            },
+            "pmos_bottom": {"bottom": implant["pmos_bottom"], "top": implant["pmos_top"]},
+            "pmos_top": {
+                "bottom": round(2 * row - implant["pmos_top"], 4),
+                "top": round(2 * row - implant["pmos_bottom"], 4),
+            },
+        },
+        "taps": {
+            "contact_size": tap["contact_size"],
+            "contact_pitch": tap["contact_pitch"],
+            "contact_offset": tap["contact_offset"],
+            "ptap_bottom": {"bottom": -tap["ptap_half_height"], "top": tap["ptap_half_height"]},
+            "ntap": {"bottom": tap["ntap_bottom"], "top": tap["ntap_top"]},
+            "ptap_top": {
+                "bottom": round(height - tap["ptap_half_height"], 4),
+                "top": round(height + tap["ptap_half_height"], 4),
+            },
+        },
+    }
+
+
+def write(output, kit=KIT):
+    data = build(kit)
+    text = render(data)
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    temporary = output.with_suffix(output.suffix + ".partial")
+    temporary.write_text(text)
+    os.replace(temporary, output)
+    return data
+
+
+def load(path="tech/template.toml"):
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise StrakelError(f"{path} does not exist; run strakel template")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StrakelError(f"{path}: {error}") from None
