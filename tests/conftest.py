@@ -1,0 +1,38 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_strakel(arguments, cwd, env=None):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = str(ROOT)
+    if env:
+        environment.update(env)
+    return subprocess.run(
+        [sys.executable, "-m", "strakel.cli", *arguments], cwd=cwd, capture_output=True, text=True, env=environment
+    )
+
+
+@pytest.fixture
+def kit_copy(tmp_path):
+    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    target = tmp_path / "pdk" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    for folder in ("lef", "gds"):
+        shutil.copytree(source / folder, target / folder)
+    return tmp_path / "pdk"
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    project = tmp_path / "project"
+    project.mkdir()
+    shutil.copytree(ROOT / "tech", project / "tech")
+    (project / "cells").mkdir()
+    return project

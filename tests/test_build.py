@@ -1,0 +1,51 @@
+import shutil
+
+from conftest import CASES, ROOT, run_strakel
+
+
+def test_unknown_cell_stops(project_copy):
+    shutil.copytree(ROOT / "cells" / "lbbit_1", project_copy / "cells" / "lbbit_1")
+    result = run_strakel(["build", "lbbit_1", "nosuchcell"], cwd=project_copy)
+    assert result.returncode != 0
+    assert result.stderr.strip().count("\n") == 0
+    assert "unknown cell nosuchcell" in result.stderr
+    assert not (project_copy / "build").exists()
+    assert not (project_copy / "lef").exists()
+
+
+def test_wrong_kit_build_stops(project_copy):
+    shutil.copytree(ROOT / "cells" / "lbbit_1", project_copy / "cells" / "lbbit_1")
+    result = run_strakel(["build", "lbbit_1", "--kit", "nokit"], cwd=project_copy)
+    assert result.returncode != 0
+    assert "nokit" in result.stderr
+    assert not (project_copy / "build").exists()
+
+
+def test_magic_failure_leaves_no_gds(project_copy):
+    folder = project_copy / "cells" / "broken"
+    folder.mkdir()
+    shutil.copyfile(CASES / "unknown_magic_command.tcl.j2", folder / "broken.tcl.j2")
+    result = run_strakel(["build", "broken"], cwd=project_copy)
+    assert result.returncode != 0
+    assert "magic failed" in result.stderr
+    assert "paint_nothing_here" in result.stderr
+    assert not (project_copy / "build" / "gds" / "broken.gds").exists()
+    assert not (project_copy / "build" / "lef" / "broken.lef").exists()
+
+
+def test_missing_schematic_fails(project_copy):
+    folder = project_copy / "cells" / "lbbit_1"
+    shutil.copytree(ROOT / "cells" / "lbbit_1", folder)
+    (folder / "lbbit_1.sch").unlink()
+    result = run_strakel(["build", "lbbit_1"], cwd=project_copy)
+    assert result.returncode != 0
+    assert "lbbit_1.sch does not exist" in result.stderr
+    assert not (project_copy / "build" / "schematic" / "lbbit_1.spice").exists()
+
+
+def test_missing_template_file_stops(project_copy):
+    shutil.copytree(ROOT / "cells" / "lbbit_1", project_copy / "cells" / "lbbit_1")
+    (project_copy / "tech" / "template.toml").unlink()
+    result = run_strakel(["build", "lbbit_1"], cwd=project_copy)
+    assert result.returncode != 0
+    assert "run strakel template" in result.stderr
