@@ -58,7 +58,8 @@ def netlist(cell, root, kit=template.KIT):
     if not re.search(r"^M\S+\s", text, re.M):
         output.unlink()
         raise StrakelError(f"xschem netlist of {source} has no transistor")
-    if re.search(r"^\*\*\s*(ERROR|Warning: unconnected)", text, re.M | re.I):
+    missing = re.search(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING", text, re.M)
+    if missing:
         output.unlink()
-        raise StrakelError(f"xschem netlist of {source} reports an error")
+        raise StrakelError(f"xschem netlist of {source}: symbol {missing.group(2)} of {missing.group(1)} is missing")
     return output

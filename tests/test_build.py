@@ -49,3 +49,16 @@ def test_missing_template_file_stops(project_copy):
     result = run_strakel(["build", "lbbit_1"], cwd=project_copy)
     assert result.returncode != 0
     assert "run strakel template" in result.stderr
+
+
+def test_missing_symbol_fails(project_copy):
+    from strakel import schematic
+    from strakel.errors import StrakelError
+    import pytest
+
+    folder = project_copy / "cells" / "missing_symbol"
+    folder.mkdir()
+    shutil.copyfile(CASES / "missing_symbol.sch", folder / "missing_symbol.sch")
+    with pytest.raises(StrakelError, match="sg13_lv_nosuchdevice of M2 is missing"):
+        schematic.netlist("missing_symbol", project_copy)
+    assert not (project_copy / "build" / "schematic" / "missing_symbol.spice").exists()
