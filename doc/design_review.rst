@@ -175,11 +175,11 @@ exist yet is marked as not yet run.
      - cmp16's minimum period is never taken from OpenSTA's per-slice
        pgbit_1 arcs alone. The four-slice chain is simulated in ngspice on
        its worst vector (G in the bottom group, E in the three above) with
-       the RC that the routed cmp16 gives the chain's nets, from its SPEF at
-       typ and slow. That delay from PCK rising to Z is annotated in OpenSTA
-       on the top slice's PCK-to-Z arc before the minimum-period search. The
-       chain is also run with ideal sources and summed slice arcs, and both
-       figures are reported.
+       the RC that the final route of cmp16 gives the chain's nets, from its
+       SPEF at typ and slow. That delay from PCK rising to Z is assigned in
+       OpenSTA with ``set_assigned_delay -cell -rise -max -scene CORNER`` on
+       the top slice's PCK-to-Z arc before the minimum-period search, as
+       amended by V1, V4 and V8 below.
      - Stage-2 timing of cmp16, steps 4 and 7 of the order of work. Not yet
        run.
    * - S2
@@ -191,19 +191,115 @@ exist yet is marked as not yet run.
        earlier. By the plan's targets the bench needs 70 + 70 = 140 ps (17 %
        of 807 ps) and the block 70 + 70 + 126 = 266 ps (33 %). The plan
        added only the GN-to-PCK skew and left out the leaf buffer's delay.
-     - duty1 and duty2 pass a duty cycle only when the dlatn_1 output Q is
-       right and within 10 % of its rail one kit flip-flop setup time
-       (sg13g2_dfrbp_1 D setup from the kit Liberty at that corner and slew)
-       before the CK rising edge of the flip-flop that samples it. The bench
-       drives ckpd CK and the latch GN through the block's leaf buffer, with
-       the flip-flop clock taken before it, so the leaf and ckpd delays
-       count. Each run starts with the opposite value stored in the latch.
-       cmp16's smallest duty cycle is the larger of the two, plus the routed
-       GN-to-PCK skew.
+     - duty1 and duty2 measure an evaluate need in ps at each corner: the
+       time from CK falling at the leaf buffer's input until the dlatn_1
+       output Q, loaded as in cmp16, crosses 50 % one sg13g2_dfrbp_1 setup
+       time before the sampling flip-flop's clock edge. The bench drives ckpd
+       CK and the latch GN through the leaf buffer, and each run starts with
+       the opposite value stored in the latch. cmp16's smallest duty cycle is
+       computed at its own period from the larger need plus the routed
+       offsets, as amended by V2, V3, V5, V6 and V7 below.
      - The duty1 bench (step 5) and the duty2 bench (step 7). Not yet run.
 
 Review of the added rules
 -------------------------
 
-An independent reviewer worked cases through the rules S1 and S2, and its
-findings follow as rows.
+An independent reviewer, given only the issue and the plan with S1 and S2,
+worked cases through both rules with the kit's Liberty and OpenSTA 3.1 runs
+on a stand-in made of kit cells (sg13g2_buf_1 as the leaf, sg13g2_inv_1 as
+ckpd, sg13g2_and2_1 as the dynamic cell, sg13g2_dllrq_1 as the latch,
+sg13g2_dfrbp_1 as the flip-flops). No strakel cell was simulated. Each
+finding is a row below, and the fix is now part of S1 or S2. None is covered
+yet, because the parts they govern are built in steps 4 to 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 30 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - S1 named a command that OpenSTA lacks, and the nearest one hides hold
+       faults.
+     - high
+     - OpenSTA 3.1 has no ``set_annotated_delay``. Its
+       ``set_assigned_delay -cell`` without an edge or ``-max`` replaces the
+       precharge arc as well, which raised the stand-in's hold slack at the
+       latch D from 166 ps to 409 ps with 300 ps assigned.
+     - Assign with ``-rise -max -scene CORNER`` only, and test that the
+       falling arc and the hold slack are unchanged by the assignment.
+     - cmp16 OpenSTA test, step 7. Not yet run.
+   * - V2
+     - S2 left out the leaf buffer's routed load and the clock-tree offset.
+     - high
+     - sg13g2_buf_1 falls in 98 ps at 6 fF and 177 ps at 39 fF (typ), 137 ps
+       and 266 ps (slow), so a bench leaf with no routed load hides 79 to
+       129 ps. CTS may also bring the leaf input after the sampling
+       flip-flop's clock.
+     - Add per corner, from OpenSTA on the routed cmp16, the leaf-input
+       arrival minus the sampling flip-flop's clock arrival and the routed
+       leaf delay minus the bench's leaf delay.
+     - Comparison report, step 5. Not yet run.
+   * - V3
+     - duty2 measured rip4 without cmp16's routing between slices.
+     - high
+     - Wire capacitance Cw on XO_0 to XO_2 adds 9 R Cw in the issue's Elmore
+       model, so with Cw = C the chain goes from 14 RC to 23 RC.
+     - Stage 2's evaluate need in cmp16 is taken from S1's routed chain.
+       rip4's duty2 stays as the cell-level bench.
+     - duty2 and the comparison report, step 7. Not yet run.
+   * - V4
+     - S1 simulated a route that the minimum-period run replaces.
+     - medium
+     - The chain was annotated from the loose-period route, and the block is
+       routed again at its minimum period.
+     - Extract, simulate and time again on the final SPEF until the chain
+       delay moves by less than 2 % between two passes.
+     - cmp16 block run, step 7. Not yet run.
+   * - V5
+     - S2 judged the latch output at an unstated load.
+     - medium
+     - With sg13g2_dllrq_1 as a stand-in (typ), D to Q is 219 ps at 1 fF and
+       291 ps at 23 fF, and the slower Q edge raises dfrbp_1 rise setup from
+       102 ps to 129 ps, so a lightly loaded bench misses about 97 ps.
+     - Q is loaded with cmp16's routed net and a dfrbp_1 D pin, and measured
+       at that pin.
+     - duty1 and duty2, steps 5 and 7. Not yet run.
+   * - V6
+     - S2 measured a duty fraction at one period and added a skew in ps.
+     - medium
+     - A need of 393 ps is 29 % of 1365 ps, but 29 % of 807 ps leaves 234 ps.
+       Adding the GN-to-PCK skew also counts the ckpd delay twice.
+     - The benches publish the need in ps per corner, and the duty cycle is
+       computed at cmp16's own period as (need + routed offsets) / T.
+     - Comparison report, step 5. Not yet run.
+   * - V7
+     - S2's setup reading was underspecified and counted slew twice.
+     - low
+     - dfrbp_1 setup depends on the CLK slew and on Q's edge (typ rise setup
+       137, 126 and 110 ps at CLK slews of 18.6, 96.6 and 200 ps), and a
+       90 % threshold on Q adds about 0.67 times Q's slew on top of a setup
+       that already grows with slew.
+     - Q must cross 50 % by the setup time read from the table for Q's edge
+       at the routed CLK slew.
+     - duty1 and duty2, steps 5 and 7. Not yet run.
+   * - V8
+     - S1's summed-arc figure could not be formed.
+     - low
+     - pgbit_1 had no arc from XI or to XO, so the summed slices had nothing
+       to add up.
+     - pgbit_1 is also characterised with XI falling to Z, so the summed
+       figure can be formed and reported beside the routed chain.
+     - strakel char on pgbit_1, step 7. Not yet run.
+
+The reviewer found these cases sound: a first difference in the bottom group
+is the longest discharge, a top-group difference passes one slice that its
+own arc covers, both corners can be assigned with ``-scene``, OpenSTA times
+the clock path through ckpd and the dynamic cell into the latch and on to the
+flip-flop with time borrowing, a latch that starts from the opposite value
+must move, the 50 % duty cycle at typ leaves 275 ps spare, and gt lies
+outside both rules.
