@@ -151,7 +151,7 @@ falls to the figure in the table, and reaches the DC leakage only later. A
 supply current measurement must start late enough in the precharge phase.
 
 The layout figures were made by ``signoff run signoff/strakel.toml --only
-drc,abutment,lvs,pex,lef,original`` on commit 318da79, in which every
+drc,abutment,lvs,pex,lef,original`` on commit 7346ab5, in which every
 dor8_k2 item passed. The characteristics were made on the same commit by
 ``signoff extract signoff/strakel.toml dor8_k2`` followed by
 ``ngspice -b`` on benches/dor8_k2_check.sp, run from build/dor8_k2_check/typ
@@ -159,3 +159,12 @@ and, with the three corner lines of the deck set to mos_ss, 1.08 V and
 125 °C, from build/dor8_k2_check/slow. The currents at ``x`` = VDD/2 come from
 the device pair in the same deck at the drawn sizes. The 20 ps figure comes
 from the same deck with ``edge = 20p``.
+
+PCK rising to Z rising was compared once with a hand estimate. ``x`` carries
+about 12 fF (eight input drains, the precharge and keeper drains, the
+inverter's 2.2 um of gate and 7.1 fF of extracted wiring shared with Z). With
+one input path sinking 225 uA against the keeper's 105 uA at ``x`` = VDD/2,
+``x`` falls to VDD/2 in about 12 fF x 0.6 V / 120 uA = 60 ps, and the
+inverter's 1.6 um pMOS adds about 45 ps into 6 fF (scaled from sg13g2_inv_1
+in the kit's typ Liberty), so about 105 ps in all against the simulated
+120 ps.

@@ -107,7 +107,7 @@ pin lane.
 =============================  =============  ================================================
 Figure                         Value          Run
 =============================  =============  ================================================
-lbbit_1.area_um2               47.174 um2     signoff run, --only drc,abutment,lvs,pex,lef,original, on commit 27fc831
+lbbit_1.area_um2               47.174 um2     ``signoff run signoff/strakel.toml`` on commit 7346ab5
 lbbit_1.wiring_fF              9.31 fF        the same run
 =============================  =============  ================================================
 
@@ -115,7 +115,7 @@ Timing
 ------
 
 Delays were measured with benches/lbbit_1_check.sp on the netlist written by
-``signoff extract signoff/strakel.toml lbbit_1`` on commit 27fc831, at typ
+``signoff extract signoff/strakel.toml lbbit_1`` on commit 7346ab5, at typ
 (tt, 1.20 V, 25 C). Every input is a linear ramp of 100 ps from 20 to 80 %, and
 G and EQO each carry 6 fF. Delays are taken at 50 %. The same run applies all
 eight codes of A, B and EQI and finds G and EQO correct for each.
@@ -135,3 +135,10 @@ to EQO and 70 ps to G. All three are missed. Note that a kit sg13g2_inv_1
 alone takes about 58 ps into 6 fF at 96.6 ps input slew (interpolated from the
 kit's typ Liberty), so the two-stage EQI paths cannot reach 50 ps by sizing. B reaches eql through three
 stages (bn, lt, eql).
+
+The EQI to EQO fall was compared once with an estimate from the kit's typ
+Liberty. sg13g2_inv_1 (0.74 and 1.12 um) takes 59 ps rising and 57 ps falling
+into 6 fF at 96.6 ps input slew. The EQO path is a NAND2 rising into about
+4.5 fF (the EQO inverter's gates, its own drains and wiring) followed by an
+inverter falling into 6 fF with a narrower nMOS (0.60 um), which gives about
+50 ps plus 65 ps, or 115 ps. The simulated 93 ps lies within 25 % of that.
