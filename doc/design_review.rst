@@ -201,6 +201,35 @@ exist yet is marked as not yet run.
        offsets, as amended by V2, V3, V5, V6 and V7 below.
      - The duty1 bench (step 5) and the duty2 bench (step 7). Not yet run.
 
+Findings of the layout work
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 30 30 16
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The template leaves no room for a closed guard ring around dor8_k2's
+       pull-down network.
+     - medium
+     - The p-band below the NWell is 1.75 um high. A top bar of the ring can
+       only occupy y = 1.17 to 1.42 um (NW.f, pSD.a, and pSD.b to the pMOS
+       band's pSD), too narrow for a cut, and the x and f buses push the
+       pull-down diffusion to y = 1.01 um against a limit of 0.96 um (pSD.j,
+       Act.b, M1.e).
+     - None in step 1. The ring is contacted on three sides and open towards
+       the NWell, as the datasheet states. Closing it needs a Metal2 bus over
+       the network or a template with a taller p-band, which is a change of
+       the plan and needs its own review.
+     - signoff drc and abutment on dor8_k2 (passing, ring open), and the
+       pending row plan:dor8_k2:guard_ring.
+
 Review of the added rules
 -------------------------
 
