@@ -66,7 +66,7 @@ def test_missing_kit_lef_stops(tmp_path, kit_copy):
 
 def test_garbled_kit_gds_stops(tmp_path, kit_copy):
     gds = kit_copy / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-    shutil.copyfile(CASES / "garbled.gds", gds)
+    shutil.copyfile(CASES / "garbled_gds.txt", gds)
     output = tmp_path / "tech" / "template.toml"
     result = run_strakel(["template", "--output", str(output)], cwd=tmp_path, env={"PDK_ROOT": str(kit_copy)})
     assert result.returncode != 0
