@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan for the strakel cells, the tool and the cmp16 block was reviewed
-before any design work began. The first review of the plan found eleven
+The plan for the strakel cells, the tool and the cmp16 block was given to
+three reviewers before any design work began. The first review of the plan found eleven
 faults (R1 to R11), each shown with a failing case, and the plan was changed
 for each without easing a requirement. A second review, filed as an issue,
 added two cases (S1 and S2), and the rules written in answer are now part of

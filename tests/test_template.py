@@ -64,24 +64,20 @@ def test_missing_kit_lef_stops(tmp_path, kit_copy):
     assert not output.exists()
 
 
-def test_garbled_kit_gds_stops(tmp_path, kit_copy):
-    gds = kit_copy / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
-    shutil.copyfile(CASES / "garbled_gds.txt", gds)
+@pytest.mark.parametrize(
+    "kit_file, case, message",
+    [
+        ("gds/sg13g2_stdcell.gds", "garbled_gds.txt", "not a readable GDS"),
+        ("lef/sg13g2_stdcell.lef", "site_without_size.lef", "no SIZE"),
+    ],
+)
+def test_garbled_kit_file_stops(tmp_path, kit_copy, kit_file, case, message):
+    shutil.copyfile(CASES / case, kit_copy / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / kit_file)
     output = tmp_path / "tech" / "template.toml"
     result = run_strakel(["template", "--output", str(output)], cwd=tmp_path, env={"PDK_ROOT": str(kit_copy)})
     assert result.returncode != 0
-    assert "not a readable GDS" in result.stderr
+    assert message in result.stderr
     assert result.stderr.strip().count("\n") == 0
-    assert not output.exists()
-
-
-def test_garbled_kit_lef_stops(tmp_path, kit_copy):
-    lef = kit_copy / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    shutil.copyfile(CASES / "site_without_size.lef", lef)
-    output = tmp_path / "tech" / "template.toml"
-    result = run_strakel(["template", "--output", str(output)], cwd=tmp_path, env={"PDK_ROOT": str(kit_copy)})
-    assert result.returncode != 0
-    assert "no SIZE" in result.stderr
     assert not output.exists()
 
 
