@@ -63,3 +63,14 @@ A missing tool, kit file or cell stops a command with a one-line message and a n
 ## CI
 
 `.ci/run` installs what it needs, runs `make test` and prints the wall time of each step at its end. It must finish within 60 minutes on two cores with 10 minutes to spare.
+
+Last measured run: a clean clone of commit 199918b, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, two cores.
+
+| Step | Wall time (s) |
+|---|---|
+| install (apt check, venv, pip) | 15 |
+| strakel template | 0 |
+| strakel build all | 2 |
+| pytest | 4 |
+| signoff run, whole, with the planted fault | 26 |
+| total | 47 |
