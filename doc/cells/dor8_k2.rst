@@ -168,3 +168,9 @@ one input path sinking 225 uA against the keeper's 105 uA at ``x`` = VDD/2,
 inverter's 1.6 um pMOS adds about 45 ps into 6 fF (scaled from sg13g2_inv_1
 in the kit's typ Liberty), so about 105 ps in all against the simulated
 120 ps.
+
+The two currents at ``x`` = VDD/2 were measured a second time with a DC
+operating point of the same device paths at typ (keeper 0.60 um, input
+0.80 um in series with the 2.40 um foot), which gave 105.1 and 225.5 uA,
+equal to the transient figures above. The supply current in precharge has
+not yet been compared with a second method.
