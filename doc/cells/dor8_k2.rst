@@ -172,5 +172,8 @@ in the kit's typ Liberty), so about 105 ps in all against the simulated
 The two currents at ``x`` = VDD/2 were measured a second time with a DC
 operating point of the same device paths at typ (keeper 0.60 um, input
 0.80 um in series with the 2.40 um foot), which gave 105.1 and 225.5 uA,
-equal to the transient figures above. The supply current in precharge has
-not yet been compared with a second method.
+equal to the transient figures above. The level of ``x`` with Z held low
+was found again with a DC operating point of the keeper, the precharge pMOS
+(off), one input and the foot, without the extracted wiring: 0.172 V typ and
+0.156 V slow, against 0.177 V and 0.161 V from the bench. The supply current
+in precharge has not yet been compared with a second method.
