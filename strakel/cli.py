@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import layout, schematic, site, template
+from strakel import layout, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -57,6 +57,42 @@ def command_check(arguments):
     return subprocess.run(command, cwd=root).returncode
 
 
+def command_sim(arguments):
+    root = project_root()
+    simulate.block(arguments.block)
+    folder = root / "build" / "sim" / arguments.block
+    rows, result = simulate.table(arguments.block, arguments.a, arguments.b, root, folder)
+    width = simulate.block(arguments.block)["width"]
+
+    def bits(values):
+        return "".join("x" if value is None else str(value) for value in values)
+
+    print(f"bits {width} to 1")
+    print(f"A {arguments.a}")
+    print(f"B {arguments.b}")
+    for name in ("LT", "Equal", "EQ"):
+        print(f"{name} {bits(rows[name])}")
+    print(f"lt {bits([result['lt']])} eq {bits([result['eq']])}")
+    return 0
+
+
+def command_pins(arguments):
+    root = project_root()
+    cells = selected_cells(arguments.cells, root)
+    data = template.load(root / "tech" / "template.toml")
+    short = 0
+    print(f"{'cell':10} {'pin':6} {'columns':>7}  worst placement")
+    for cell in cells:
+        macro = pins.read_macro(root / arguments.folder / f"{cell}.lef")
+        result = pins.access(macro, data)
+        for name, worst in result.items():
+            flip = "MY" if worst["flipped"] else "R0"
+            print(f"{cell:10} {name:6} {worst['columns']:>7}  {flip}, tracks offset {worst['phase']:.2f} um")
+        short += len(pins.failing(result))
+    print(f"{short} pins with fewer than {pins.LEAST_COLUMNS} Metal2 access columns")
+    return 1 if short else 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="strakel", description="dynamic comparator cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -74,6 +110,17 @@ def parser():
     check = commands.add_parser("check", help="run signoff's drawn checks")
     check.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     check.set_defaults(handler=command_check)
+
+    access = commands.add_parser("pins", help="count the Metal2 access columns of each signal pin in the LEF views")
+    access.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
+    access.add_argument("--folder", default="lef", help="folder of the LEF views (default lef)")
+    access.set_defaults(handler=command_pins)
+
+    sim = commands.add_parser("sim", help="simulate a block in Icarus and print the Table I rows")
+    sim.add_argument("block", metavar="BLOCK", help="cmp8")
+    sim.add_argument("--a", required=True, metavar="BITS", help="operand A, most significant bit first")
+    sim.add_argument("--b", required=True, metavar="BITS", help="operand B, most significant bit first")
+    sim.set_defaults(handler=command_sim)
     return top
 
 

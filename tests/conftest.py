@@ -36,3 +36,13 @@ def project_copy(tmp_path):
     shutil.copytree(ROOT / "tech", project / "tech")
     (project / "cells").mkdir()
     return project
+
+
+SUMMARY = []
+
+
+def pytest_terminal_summary(terminalreporter):
+    if SUMMARY:
+        terminalreporter.write_sep("-", "strakel figures")
+        for line in SUMMARY:
+            terminalreporter.write_line(line)

@@ -15,7 +15,10 @@ def test_kit_values():
     assert data["nwell"]["top"] == pytest.approx(7.56 - 1.75)
     assert data["psd"]["pmos_top"] == {"bottom": pytest.approx(3.96), "top": pytest.approx(5.80)}
     assert data["tracks"]["Metal2"]["direction"] == "vertical"
-    assert data["tracks"]["Metal2"]["pitch"] == 0.48
+    assert data["tracks"]["Metal2"]["x_pitch"] == 0.42
+    assert data["tracks"]["Metal2"]["width"] == 0.2
+    assert data["tracks"]["Metal2"]["spacing"] == 0.21
+    assert data["via1"]["metal1_landings"] == [[0.29, 0.29], [0.29, 0.21], [0.21, 0.29]]
 
 
 def test_committed_template_is_current(tmp_path):
@@ -84,3 +87,34 @@ def test_garbled_kit_file_stops(tmp_path, kit_copy, kit_file, case, message):
 def test_missing_template_stops(tmp_path):
     with pytest.raises(StrakelError, match="run strakel template"):
         template.load(tmp_path / "tech" / "template.toml")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("make_tracks_garbled.tcl", "unparsed make_tracks line"),
+    ("make_tracks_without_metal2.tcl", "no make_tracks for Metal2"),
+    ("make_tracks_zero_pitch.tcl", "pitch that is not positive"),
+])
+def test_garbled_router_tracks_fail(case, message):
+    with pytest.raises(StrakelError, match=message):
+        template.read_router_tracks(CASES / case)
+
+
+def test_missing_flow_stops(tmp_path):
+    output = tmp_path / "tech" / "template.toml"
+    result = run_strakel(["template", "--output", str(output)], cwd=tmp_path, env={"FLOW_HOME": str(tmp_path / "noflow")})
+    assert result.returncode != 0
+    assert "make_tracks.tcl" in result.stderr
+    assert result.stderr.strip().count("\n") == 0
+    assert not output.exists()
+
+
+def test_unset_flow_stops(tmp_path):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.delenv("FLOW_HOME", raising=False)
+        with pytest.raises(StrakelError, match="FLOW_HOME is not set"):
+            template.flow_tracks_file(template.KIT)
+
+
+def test_tech_lef_without_single_cut_via_fails():
+    with pytest.raises(StrakelError, match="no single-cut DEFAULT via on Via1"):
+        template.read_via_landings(CASES / "rail_centred.lef")

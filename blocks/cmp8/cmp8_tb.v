@@ -1,0 +1,58 @@
+`timescale 1ns / 1ps
+
+module cmp8_tb;
+  reg ck;
+  reg [7:0] a;
+  reg [7:0] b;
+  wire lt;
+  wire eq;
+  reg captured;
+  integer first;
+  integer last;
+  integer pair;
+
+  cmp8 dut (.ck(ck), .a(a), .b(b), .lt(lt), .eq(eq));
+
+  // inputs change only while ck is high (precharge), as the flip-flops launch them
+  task cycle;
+    input [7:0] next_a;
+    input [7:0] next_b;
+    begin
+      ck = 1'b1;
+      #1 a = next_a;
+      b = next_b;
+      #4 ck = 1'b0;
+      #5 captured = lt;
+      ck = 1'b1;
+      #1;
+    end
+  endtask
+
+  initial begin
+    ck = 1'b1;
+    a = 8'd0;
+    b = 8'd0;
+    if ($value$plusargs("a=%b", a) && $value$plusargs("b=%b", b)) begin
+      cycle(a, b);
+      $display("row LT %b%b%b%b%b%b%b%b", dut.slice8.lt, dut.slice7.lt, dut.slice6.lt, dut.slice5.lt,
+               dut.slice4.lt, dut.slice3.lt, dut.slice2.lt, dut.slice1.lt);
+      $display("row Equal %b%b%b%b%b%b%b%b", dut.slice8.eql, dut.slice7.eql, dut.slice6.eql, dut.slice5.eql,
+               dut.slice4.eql, dut.slice3.eql, dut.slice2.eql, dut.slice1.eql);
+      $display("row EQ %b%b%b%b%b%b%b%b", dut.eq_in[8], dut.eq_in[7], dut.eq_in[6], dut.eq_in[5],
+               dut.eq_in[4], dut.eq_in[3], dut.eq_in[2], dut.eq_in[1]);
+      $display("result lt %b eq %b held %b", captured, eq, lt);
+      $display("done 1");
+    end else begin
+      if (!$value$plusargs("first=%d", first))
+        first = 0;
+      if (!$value$plusargs("last=%d", last))
+        last = 65535;
+      for (pair = first; pair <= last; pair = pair + 1) begin
+        cycle(pair[15:8], pair[7:0]);
+        $display("pair %0d %0d %b %b %b", pair[15:8], pair[7:0], captured, eq, lt);
+      end
+      $display("done %0d", last - first + 1);
+    end
+    $finish;
+  end
+endmodule
