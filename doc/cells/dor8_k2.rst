@@ -34,8 +34,10 @@ VDD        inout      supply, Metal1 rail at y = 3.78 um
 VSS        inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 =========  =========  ======================================================
 
-Every signal pin is a vertical Metal1 bar centred on a Metal2 track and
-covers at least two Metal2 track crossings (x = 0.48 k um, y = 0.42 k um).
+Every signal pin is a vertical Metal1 bar 0.26 um wide, centred on a track
+of the tech LEF's 0.48 um Metal2 pitch. The router uses a 0.42 um pitch, and
+``strakel pins dor8_k2`` finds no Metal2 access column for any signal pin at
+its worst placement. This is a listed miss in signoff/pending.
 
 Devices
 -------
@@ -81,7 +83,7 @@ y = 1.00 um that runs right to the output stage. The VSS contacts of the inner
 foot fingers reach the rail through a Metal1 route above the ``f`` contacts.
 The gate pads lie in one row above the diffusion, and each input pin rises
 from its pad. The pads drift against the 0.51 um gate pitch so that every pin
-lands on a Metal2 track. A poly line carries PCK from the foot fingers above
+lands on a 0.48 um Metal2 track. A poly line carries PCK from the foot fingers above
 the pads to the precharge gate and to the PCK pin.
 
 The precharge pMOS and the keeper share one ``x`` drain in the lower pMOS

@@ -42,8 +42,12 @@ VDD    supply     Metal1 rail at y = 3.78 um
 VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 =====  =========  ==================================================
 
-The signal pins are on Metal1 and each covers at least two Metal2 track
-crossings. A, B and G are in the lower row, EQI and EQO in the upper row.
+The signal pins are on Metal1. A, B and G are in the lower row, EQI and EQO
+in the upper row. They were placed for the tech LEF's 0.48 um Metal2 pitch.
+Against the router's 0.42 um pitch, ``strakel pins lbbit_1`` finds at least
+two Metal2 access columns at every placement only for B; A and EQI keep one
+and G and EQO none at their worst placement. This is a listed miss in
+signoff/pending.
 
 Devices
 -------
