@@ -5,7 +5,7 @@ lbbit_1 function and delay check on the extracted netlist, typ corner
 .lib cornerMOSlv.lib mos_tt
 .include ../../build/extracted/lbbit_1.spice
 .temp 25
-.param supply=1.2 ramp={100p/0.6} load=6f
+.param supply=1.2 ramp={96.6p/0.6} load=6f
 
 vdd vdd 0 {supply}
 vhi hi 0 {supply}
