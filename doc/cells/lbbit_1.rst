@@ -119,19 +119,20 @@ Timing
 ------
 
 Delays were measured with benches/lbbit_1_check.sp on the netlist written by
-``signoff extract signoff/strakel.toml lbbit_1`` on commit 7346ab5, at typ
-(tt, 1.20 V, 25 C). Every input is a linear ramp of 100 ps from 20 to 80 %, and
+``signoff extract signoff/strakel.toml lbbit_1`` on commit 881bb6d, at typ
+(tt, 1.20 V, 25 C). Every input is a linear ramp of 96.6 ps from 20 to 80 %
+(the kit Liberty's slew index), and
 G and EQO each carry 6 fF. Delays are taken at 50 %. The same run applies all
 eight codes of A, B and EQI and finds G and EQO correct for each.
 
 ===========================  ==============  ==============  ================
 Arc                          Output rise     Output fall     Side inputs
 ===========================  ==============  ==============  ================
-A to eql                     129 ps          141 ps          B = 0, EQI = 1
-B to eql                     146 ps          173 ps          A = 0, EQI = 1
-EQI to EQO                   110 ps          93 ps           A = B = 0
-EQI to G                     113 ps          96 ps           A = 0, B = 1
-B to G                       232 ps          170 ps          A = 0, EQI = 1
+A to eql                     128 ps          140 ps          B = 0, EQI = 1
+B to eql                     145 ps          172 ps          A = 0, EQI = 1
+EQI to EQO                   109 ps          92 ps           A = B = 0
+EQI to G                     112 ps          95 ps           A = 0, B = 1
+B to G                       231 ps          169 ps          A = 0, EQI = 1
 ===========================  ==============  ==============  ================
 
 The targets for this slice were about 80 ps from A or B to eql, 50 ps from EQI
@@ -145,4 +146,4 @@ Liberty. sg13g2_inv_1 (0.74 and 1.12 um) takes 59 ps rising and 57 ps falling
 into 6 fF at 96.6 ps input slew. The EQO path is a NAND2 rising into about
 4.5 fF (the EQO inverter's gates, its own drains and wiring) followed by an
 inverter falling into 6 fF with a narrower nMOS (0.60 um), which gives about
-50 ps plus 65 ps, or 115 ps. The simulated 93 ps lies within 25 % of that.
+50 ps plus 65 ps, or 115 ps. The simulated 92 ps lies within 25 % of that.
