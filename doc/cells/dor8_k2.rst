@@ -68,6 +68,10 @@ MIN    nMOS  0.60 (2 x    Pulls Z low at precharge. It only sets the
                           lightly.
 =====  ====  ===========  ===================================================
 
+A width given as fingers is drawn as parallel fingers in the layout and is one
+device of the total width in the schematic. LVS merges parallel devices before
+it compares sizes.
+
 Layout
 ------
 
