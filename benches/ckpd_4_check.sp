@@ -60,4 +60,10 @@ ckit kit_out 0 {load}
 .meas tran kit_cap_rise param='-kit_charge_in_rise / supply'
 .meas tran kit_cap_fall param='kit_charge_in_fall / supply'
 
+* leakage with CK held low and held high
+.meas tran leak_low find i(vdd) at=0.9n
+.meas tran leak_high find i(vdd) at=2.9n
+.meas tran kit_leak_low find i(vdd_kit) at=0.9n
+.meas tran kit_leak_high find i(vdd_kit) at=2.9n
+
 .end
