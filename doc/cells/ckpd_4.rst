@@ -1,0 +1,200 @@
+ckpd_4
+======
+
+ckpd_4 is the precharge clock driver of drive 4. It is a static inverter that
+takes a group's clock leaf on CK and drives PCK to the dynamic cells of one
+stage-1 group of the look-behind comparator of *CMOS Comparators for
+High-Speed and Low-Power Applications* (Section IV). Its load in the
+comparator is one dor8_k2 PCK pin and its wiring, about 20 fF in all, and its
+output slew into that load must be no worse than that of the kit's
+sg13g2_inv_4.
+
+Function
+--------
+
+.. code-block:: text
+
+   PCK = !CK
+
+While CK is high, PCK is low and the dynamic cells precharge. While CK is low,
+PCK is high and they evaluate. PCK rising therefore starts evaluation, and
+PCK falling starts precharge after the group's dlatn_1 has closed on the same
+rising CK edge.
+
+Pins
+----
+
+=====  =========  ==================================================
+Pin    Direction  Description
+=====  =========  ==================================================
+CK     input      clock from the group's leaf buffer
+PCK    output     ``!CK``, to the PCK pins of the group's dynamic cells
+VDD    supply     Metal1 rail at y = 3.78 um
+VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
+=====  =========  ==================================================
+
+CK is a horizontal Metal1 bar of 1.30 x 0.23 um in the lower row
+(y = 1.57 to 1.80 um). PCK is a bar of 1.62 x 0.29 um in the upper row
+(y = 5.715 to 6.005 um). Counted on lef/ckpd_4.lef against the plan's pin
+access rule (Metal2 tracks at x = 0.42 k - phi, Via1 landings of the tech LEF,
+a 0.20 um wire to the cell edge 0.21 um clear of cell Metal2), CK has at least
+two access columns and PCK at least three for every phi, both unflipped and
+flipped in x. The CK wire leaves towards the bottom edge and the PCK wire
+towards the top edge, so neither passes the Metal2 jumper.
+
+Devices
+-------
+
+Every device has L = 0.13 um. Each of the two rows holds two nMOS and two
+pMOS fingers, so the cell has four fingers of each type, as sg13g2_inv_4 has.
+
+====  ============  ===============  =========================================
+Name  Type          W (um)           Reason
+====  ============  ===============  =========================================
+MP    sg13_lv_pmos  4.92 (4 x 1.23)  Sets the rising slew, which is the
+                                     tighter of the two. Each finger is as
+                                     wide as the pMOS band allows.
+MN    sg13_lv_nmos  3.44 (4 x 0.86)  Sets the falling slew with about 5 %
+                                     margin. It is kept below the band's
+                                     limit to hold down the CK capacitance.
+====  ============  ===============  =========================================
+
+Against sg13g2_inv_4 (4 x 0.74 um nMOS and 4 x 1.12 um pMOS) the pMOS is 10 %
+wider and the nMOS 16 % wider. The extra width pays for the cell's own wiring
+on PCK (Metal1 around the CK pin and the Metal2 jumper), which the kit cell
+does not carry.
+
+The pMOS band runs from y = 2.06 um, where the NWell encloses it by 0.31 um
+(NW.c), to y = 3.29 um. The gate ends there must be enclosed by 0.30 um of
+pSD (pSD.i), and the template's pSD band ends at 3.60 um. The band stops
+0.01 um short of that limit because Magic closes spaces below 0.37 um in its
+pSD output. With the band at 3.30 um, the space across the ntap gap between
+the two rows' pSD is 0.36 um, and the closed pSD leaves a 0.21 um neck in the
+gap that fails pSD.a.
+
+With the nMOS at the kit's 0.74 um per finger, the falling slew in the same
+bench is 34.6 ps, above the kit's 34.3 ps. That figure comes from
+benches/ckpd_4_check.sp at typ on the extracted netlist of commit 41543e6 with
+its nMOS widths and junction areas scaled to 0.74 um. The drawn 0.86 um gives
+32.7 ps.
+
+Layout
+------
+
+The cell is 1.92 um wide (4 sites) on DoubleSite and uses both rows. In each
+row both bands are drawn as source, gate, drain, gate, source, with the
+drain shared in the middle and both sources strapped to their rails. Four
+sites is the narrowest width that holds two contacted fingers with 0.21 um of
+diffusion spacing to the next cell.
+
+The right gate line runs from the lower nMOS to the upper nMOS through one gap
+in the ntap strip (0.27 um of Activ, the cut at x = 1.12 um dropped), so one
+poly line serves both rows. The two lower gate lines are joined by a poly
+strap under the CK pin, which holds the cell's only poly contact. The two
+upper gate lines are joined by a poly strap under the PCK pin.
+
+In the upper row the PCK pin joins the nMOS and pMOS drains. In the lower row
+the CK pin separates them, so the nMOS drain runs in Metal1 above its band,
+around the right end of the CK pin and back to the pMOS drain. A Metal2
+jumper 1.58 um long on the pMOS drain column joins the two rows across the
+VDD rail. The jumper is on the PCK net, so the template writes the LEF with
+Magic's ``-pinonly`` option, which keeps the pins to the labelled bars and
+puts the jumper and the other PCK metal in OBS.
+
+=============================  =============  ================================================
+Figure                         Value          Run
+=============================  =============  ================================================
+ckpd_4.area_um2                14.515 um2     ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 41543e6
+ckpd_4.wiring_fF               3.215 fF       the same run
+=============================  =============  ================================================
+
+The area is 1.33 times that of sg13g2_inv_4 (2.88 x 3.78 = 10.886 um2).
+
+Timing
+------
+
+All figures were measured with benches/ckpd_4_check.sp on the netlist written
+by ``signoff extract signoff/strakel.toml ckpd_4`` on commit 41543e6, run with
+``ngspice -b`` in one thread from build/ckpd_4_check/typ and, with the three
+corner lines of the deck set to mos_ss, 1.08 V and 125 °C, from
+build/ckpd_4_check/slow. CK is a linear ramp of 96.6 ps from 20 to 80 %
+(161 ps from 0 to 100 %) and PCK carries 20 fF. Delays are taken from CK at
+50 % to PCK at 50 %, and slews are PCK's 20 to 80 % times.
+
+==========================  =========  =========
+Figure                      typ        slow
+==========================  =========  =========
+CK rising to PCK falling    53.3 ps    70.0 ps
+CK falling to PCK rising    58.2 ps    76.1 ps
+PCK falling slew            32.7 ps    38.6 ps
+PCK rising slew             40.1 ps    47.0 ps
+==========================  =========  =========
+
+Comparison with sg13g2_inv_4
+----------------------------
+
+The kit figures are read from sg13g2_stdcell_typ_1p20V_25C.lib and
+sg13g2_stdcell_slow_1p08V_125C.lib at 0.0966 ns input slew, interpolated
+linearly in load between 1 fF and 93.6 fF to 20 fF. The same deck also runs
+the kit's own sg13g2_inv_4 netlist beside ckpd_4, with its own supply and
+input source, and those results are listed as the kit bench.
+
+=====================  ========  =========  ===========  ========  =========  ===========
+Figure                 ckpd_4    kit bench  kit Liberty  ckpd_4    kit bench  kit Liberty
+                       typ       typ        typ          slow      slow       slow
+=====================  ========  =========  ===========  ========  =========  ===========
+PCK falling delay      53.3 ps   55.2 ps    49.6 ps      70.0 ps   72.2 ps    68.4 ps
+PCK rising delay       58.2 ps   58.0 ps    50.7 ps      76.1 ps   75.8 ps    70.4 ps
+PCK falling slew       32.7 ps   33.3 ps    34.3 ps      38.6 ps   39.5 ps    46.9 ps
+PCK rising slew        40.1 ps   40.1 ps    41.1 ps      47.0 ps   46.9 ps    54.5 ps
+=====================  ========  =========  ===========  ========  =========  ===========
+
+Both slews at typ are below the kit Liberty's, which meets the cell's
+requirement. The rising slew has 1.0 ps of margin (40.1 against 41.1 ps) and
+equals the kit netlist's in the same bench to 0.03 ps. At the slow corner both
+slews are lower than the kit Liberty's by 14 % or more.
+
+The kit netlist through the bench shows that the bench's edges, thresholds and
+sense are the Liberty's. At typ its slews lie within 3 % of the Liberty
+(40.1 against 41.1 ps and 33.3 against 34.3 ps), and its delays are 11 %
+(falling) and 14 % (rising) longer. At slow its delays are 6 % and 8 % longer
+and its slews 16 % and 14 % shorter. Every difference is under 20 %. The
+kit's Liberty was characterised with the kit's own parasitics and input
+waveform, so a difference of this size is expected, while a wrong threshold,
+edge or sense would move a figure by a factor of about 2 or swap the rising
+and falling figures.
+
+Energy and input capacitance
+----------------------------
+
+The energy of a transition is VDD times the charge drawn from the supply over
+the 2 ns after the CK edge. Where PCK rises, the load's C V² (20 fF x VDD²)
+is subtracted. Where PCK falls, the figure is negative, because the rising CK
+returns charge to VDD through the pMOS gate capacitance. That charge is drawn
+again on the other edge, so the sum over one clock cycle is the figure to
+compare. The kit Liberty's internal energies are listed beside it. They are
+defined by the kit's characterisation and are not the same quantity.
+
+The CK input capacitance is the charge that the CK source delivers over one
+full swing, divided by VDD. It includes the Miller charge of the gate to drain
+overlap, which is why the bench gives more than the kit Liberty's pin
+capacitance for sg13g2_inv_4 as well.
+
+=================================  ========  =========  ===========  ========  =========  ===========
+Figure                             ckpd_4    kit bench  kit Liberty  ckpd_4    kit bench  kit Liberty
+                                   typ       typ        typ          slow      slow       slow
+=================================  ========  =========  ===========  ========  =========  ===========
+Energy, PCK falling (fJ)           -3.2      -5.1       4.8          -2.2      -3.6       3.8
+Energy, PCK rising (fJ)            16.2      14.2       5.7          12.8      11.0       4.4
+Energy per CK cycle (fJ)           13.0      9.1        10.5         10.6      7.4        8.2
+CK capacitance, rising (fF)        13.9      12.7       11.4         13.3      11.9       10.8
+CK capacitance, falling (fF)       13.9      12.7       11.0         13.3      11.9       10.3
+Leakage, CK low (pW)               174       161        174          644       531        541
+Leakage, CK high (pW)              233       216        330          2064      1883       1911
+=================================  ========  =========  ===========  ========  =========  ===========
+
+ckpd_4 takes 43 % more energy per cycle than sg13g2_inv_4 at typ, and its CK
+pin loads the clock leaf with 1.2 fF more. Both come from its wider devices
+and the PCK wiring around the CK pin. Leakage is VDD times the supply current
+with CK held, 0.9 ns into the run for CK low and 1.9 ns after CK starts to
+rise for CK high.
