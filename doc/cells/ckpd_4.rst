@@ -35,12 +35,11 @@ VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 
 CK is a horizontal Metal1 bar of 1.30 x 0.23 um in the lower row
 (y = 1.57 to 1.80 um). PCK is a bar of 1.62 x 0.29 um in the upper row
-(y = 5.715 to 6.005 um). Counted on lef/ckpd_4.lef against the plan's pin
-access rule (Metal2 tracks at x = 0.42 k - phi, Via1 landings of the tech LEF,
-a 0.20 um wire to the cell edge 0.21 um clear of cell Metal2), CK has at least
-two access columns and PCK at least three for every phi, both unflipped and
-flipped in x. The CK wire leaves towards the bottom edge and the PCK wire
-towards the top edge, so neither passes the Metal2 jumper.
+(y = 5.715 to 6.005 um). Counted on lef/ckpd_4.lef of commit 2b30e20 with the
+plan's pin access rule, CK has at least two access columns and PCK at least
+three for every track offset phi, both unflipped and flipped in x. The CK wire
+leaves towards the bottom edge and the PCK wire towards the top edge, so
+neither passes the Metal2 jumper.
 
 Devices
 -------
@@ -74,7 +73,7 @@ gap that fails pSD.a.
 
 With the nMOS at the kit's 0.74 um per finger, the falling slew in the same
 bench is 34.6 ps, above the kit's 34.3 ps. That figure comes from
-benches/ckpd_4_check.sp at typ on the extracted netlist of commit 41543e6 with
+benches/ckpd_4_check.sp at typ on the extracted netlist of commit 2b30e20 with
 its nMOS widths and junction areas scaled to 0.74 um. The drawn 0.86 um gives
 32.7 ps.
 
@@ -104,7 +103,7 @@ puts the jumper and the other PCK metal in OBS.
 =============================  =============  ================================================
 Figure                         Value          Run
 =============================  =============  ================================================
-ckpd_4.area_um2                14.515 um2     ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 41543e6
+ckpd_4.area_um2                14.515 um2     ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 2b30e20
 ckpd_4.wiring_fF               3.215 fF       the same run
 =============================  =============  ================================================
 
@@ -114,7 +113,7 @@ Timing
 ------
 
 All figures were measured with benches/ckpd_4_check.sp on the netlist written
-by ``signoff extract signoff/strakel.toml ckpd_4`` on commit 41543e6, run with
+by ``signoff extract signoff/strakel.toml ckpd_4`` on commit 2b30e20, run with
 ``ngspice -b`` in one thread from build/ckpd_4_check/typ and, with the three
 corner lines of the deck set to mos_ss, 1.08 V and 125 °C, from
 build/ckpd_4_check/slow. CK is a linear ramp of 96.6 ps from 20 to 80 %
