@@ -60,8 +60,8 @@ MN    sg13_lv_nmos  3.44 (4 x 0.86)  Sets the falling slew with about 5 %
 
 Against sg13g2_inv_4 (4 x 0.74 um nMOS and 4 x 1.12 um pMOS) the pMOS is 10 %
 wider and the nMOS 16 % wider. The extra width pays for the cell's own wiring
-on PCK (Metal1 around the CK pin and the Metal2 jumper), which the kit cell
-does not carry.
+on PCK (Metal1 around the CK pin and the Metal2 jumper), which the kit's
+netlist does not carry.
 
 The pMOS band runs from y = 2.06 um, where the NWell encloses it by 0.31 um
 (NW.c), to y = 3.29 um. The gate ends there must be enclosed by 0.30 um of
@@ -82,9 +82,9 @@ Layout
 
 The cell is 1.92 um wide (4 sites) on DoubleSite and uses both rows. In each
 row both bands are drawn as source, gate, drain, gate, source, with the
-drain shared in the middle and both sources strapped to their rails. Four
-sites is the narrowest width that holds two contacted fingers with 0.21 um of
-diffusion spacing to the next cell.
+drain shared in the middle and both sources strapped to their rails. Two
+contacted fingers need 1.32 um of diffusion, and with 0.21 um of diffusion
+spacing to the next cell (Act.b) that is more than three sites.
 
 The right gate line runs from the lower nMOS to the upper nMOS through one gap
 in the ntap strip (0.27 um of Activ, the cut at x = 1.12 um dropped), so one
@@ -167,7 +167,7 @@ Energy and input capacitance
 ----------------------------
 
 The energy of a transition is VDD times the charge drawn from the supply over
-the 2 ns after the CK edge. Where PCK rises, the load's C V² (20 fF x VDD²)
+a 2 ns window that starts 0.1 ns before the CK edge. Where PCK rises, the load's C V² (20 fF x VDD²)
 is subtracted. Where PCK falls, the figure is negative, because the rising CK
 returns charge to VDD through the pMOS gate capacitance. That charge is drawn
 again on the other edge, so the sum over one clock cycle is the figure to
@@ -175,9 +175,9 @@ compare. The kit Liberty's internal energies are listed beside it. They are
 defined by the kit's characterisation and are not the same quantity.
 
 The CK input capacitance is the charge that the CK source delivers over one
-full swing, divided by VDD. It includes the Miller charge of the gate to drain
-overlap, which is why the bench gives more than the kit Liberty's pin
-capacitance for sg13g2_inv_4 as well.
+full swing, divided by VDD. The same measure gives 12.7 fF for the kit's
+sg13g2_inv_4 against 11.2 fF in its Liberty, so ckpd_4's figure is best
+compared with the kit bench.
 
 =================================  ========  =========  ===========  ========  =========  ===========
 Figure                             ckpd_4    kit bench  kit Liberty  ckpd_4    kit bench  kit Liberty
@@ -192,8 +192,8 @@ Leakage, CK low (pW)               174       161        174          644       5
 Leakage, CK high (pW)              233       216        330          2064      1883       1911
 =================================  ========  =========  ===========  ========  =========  ===========
 
-ckpd_4 takes 43 % more energy per cycle than sg13g2_inv_4 at typ, and its CK
-pin loads the clock leaf with 1.2 fF more. Both come from its wider devices
+In the same bench at typ, ckpd_4 takes 43 % more energy per cycle than
+sg13g2_inv_4, and its CK pin loads the clock leaf with 1.2 fF more. Both come from its wider devices
 and the PCK wiring around the CK pin. Leakage is VDD times the supply current
 with CK held, 0.9 ns into the run for CK low and 1.9 ns after CK starts to
 rise for CK high.
