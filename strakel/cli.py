@@ -87,9 +87,10 @@ def command_pins(arguments):
         result = pins.access(macro, data)
         for name, worst in result.items():
             flip = "MY" if worst["flipped"] else "R0"
-            print(f"{cell:10} {name:6} {worst['columns']:>7}  {flip}, tracks offset {worst['phase']:.2f} um")
+            extra = f", also on {' '.join(worst['other_layers'])}" if worst["other_layers"] else ""
+            print(f"{cell:10} {name:6} {worst['columns']:>7}  {flip}, tracks offset {worst['phase']:.2f} um{extra}")
         short += len(pins.failing(result))
-    print(f"{short} pins with fewer than {pins.LEAST_COLUMNS} Metal2 access columns")
+    print(f"{short} pins with fewer than {pins.LEAST_COLUMNS} Metal2 access columns or with shapes above Metal1")
     return 1 if short else 0
 
 

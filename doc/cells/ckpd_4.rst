@@ -96,9 +96,8 @@ In the upper row the PCK pin joins the nMOS and pMOS drains. In the lower row
 the CK pin separates them, so the nMOS drain runs in Metal1 above its band,
 around the right end of the CK pin and back to the pMOS drain. A Metal2
 jumper 1.58 um long on the pMOS drain column joins the two rows across the
-VDD rail. Every cell's LEF is written with Magic's ``-pinonly`` option, which
-keeps the pins to the labelled bars, so the jumper and the other PCK metal
-are in OBS.
+VDD rail. strakel build moves every pin shape on Via1 and above into OBS, so
+the PCK pin holds the net's Metal1 and the jumper is an obstruction.
 
 =============================  =============  ================================================
 Figure                         Value          Run

@@ -10,7 +10,7 @@ MACRO access_case
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.000 1.425 1.290 ;
+        RECT 0.420 3.000 1.200 3.290 ;
     END
   END A
   PIN VSS
@@ -21,6 +21,5 @@ MACRO access_case
         RECT 0.000 -0.220 2.400 0.220 ;
     END
   END VSS
-
 END access_case
 END LIBRARY

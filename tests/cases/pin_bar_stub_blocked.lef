@@ -10,7 +10,7 @@ MACRO access_case
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.000 1.425 1.290 ;
+        RECT 0.420 3.000 1.200 3.290 ;
     END
   END A
   PIN VSS
@@ -23,7 +23,8 @@ MACRO access_case
   END VSS
   OBS
       LAYER Metal2 ;
-        RECT 0.000 3.000 2.400 3.200 ;
+        RECT 0.000 3.910 2.400 4.110 ;
+        RECT 0.000 2.180 2.400 2.380 ;
   END
 END access_case
 END LIBRARY

@@ -10,9 +10,18 @@ MACRO access_case
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.000 1.425 1.280 ;
+        RECT 0.420 3.000 1.200 3.210 ;
     END
   END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.300 3.380 0.600 3.700 ;
+        RECT 0.300 2.500 0.600 2.820 ;
+    END
+  END B
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
@@ -21,6 +30,5 @@ MACRO access_case
         RECT 0.000 -0.220 2.400 0.220 ;
     END
   END VSS
-
 END access_case
 END LIBRARY

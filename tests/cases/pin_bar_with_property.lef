@@ -5,12 +5,13 @@ MACRO access_case
   SIZE 2.400 BY 7.560 ;
   SYMMETRY X Y ;
   SITE DoubleSite ;
+  PROPERTY CatenaDesignType "deviceLevel" ;
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.000 1.425 1.290 ;
+        RECT 0.420 3.000 1.200 3.290 ;
     END
   END A
   PIN VSS
@@ -21,10 +22,5 @@ MACRO access_case
         RECT 0.000 -0.220 2.400 0.220 ;
     END
   END VSS
-  OBS
-      LAYER Metal2 ;
-        RECT 0.000 3.000 2.400 3.200 ;
-        RECT 0.000 0.300 2.400 0.500 ;
-  END
 END access_case
 END LIBRARY
