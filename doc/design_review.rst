@@ -10,10 +10,11 @@ the plan.
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or signoff item that covers it, together with the step of the plan's
-order of work that builds that test. The project is at step 1, in which only
-the template, the tool skeleton, lbbit_1 and dor8_k2 go through signoff's
-drawn checks (drc, abutment, lvs, pex, lef and original). A test that does not
-exist yet is marked as not yet run.
+order of work that builds that test. The project is at step 2, in which
+lbbit_1, dor8_k2, ckpd_4 and dlatn_1 go through signoff's drawn checks (drc,
+abutment, lvs, pex, lef and original) and its logic check on their written
+Verilog bodies, and cmp8 is simulated in Icarus. A test that does not exist
+yet is marked as not yet run.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +35,7 @@ exist yet is marked as not yet run.
      - cmp16 carries a cell bank with one instance of each row cell that the
        datapath does not use, between kit flip-flops, with its outputs on
        ``bank[3:0]``. The bank is left out of the comparator's figures.
-     - signoff routed on cmp16 with its bank, step 4 of the order of work.
+     - signoff routed on cmp16 with its bank, step 5 of the order of work.
        Not yet run.
    * - R2
      - cmp8 routed by the flow could not match a written schematic.
@@ -45,7 +46,7 @@ exist yet is marked as not yet run.
      - cmp8 and rip4 are slice arrays, placed by abutment from a Magic Tcl
        template and joined with Metal2 and Metal3 straps. Each has its own
        xschem schematic and Magic LEF.
-     - signoff drc, lvs and pex on cmp8 (step 5) and on rip4 (step 7).
+     - signoff drc, lvs and pex on cmp8 (step 6) and on rip4 (step 8).
        Not yet run.
    * - R3
      - pgbit_1 failed signoff's logic check.
@@ -58,7 +59,7 @@ exist yet is marked as not yet run.
        precharged node or tied high. rip4 is also signed off as a whole
        ripple.
      - signoff logic on pgbit_1 and rip4, and the test that shows the static
-       current in the excluded state, step 7. Not yet run.
+       current in the excluded state, step 8. Not yet run.
    * - R4
      - The planted keeper fault could be neither drawn nor caught.
      - high
@@ -70,7 +71,7 @@ exist yet is marked as not yet run.
        0.60 um in dor8_k2. The fault cuts dor8_k2's keeper to 0.15 um, which
        gave 7.15 fC against 8.53 fC for dor8_k1 at ss.
      - The signoff fault "keeper W reduced", caught by the critical-charge
-       ordering goal, step 6. Not yet run.
+       ordering goal, step 7. Not yet run.
    * - R5
      - Table I could not be read from the Icarus models.
      - medium
@@ -80,8 +81,9 @@ exist yet is marked as not yet run.
      - lbbit_1's Verilog body is written as gates with the named wires ``lt``
        and ``eql`` and is tested against its Liberty function. Only the
        specify block is generated.
-     - The Table I test in Icarus, with the cmp8 Icarus tests in step 4, and
-       signoff logic on the model body in step 3. Not yet run.
+     - The Table I test in Icarus (tests/test_cmp8.py) and signoff logic on
+       lbbit_1's written body, both passing from step 2. The test against the
+       Liberty function comes with strakel char in step 4.
    * - R6
      - The strike bisection had no outcome for a node that never upsets.
      - high
@@ -94,7 +96,7 @@ exist yet is marked as not yet run.
        reported by name. The ordering goal covers the nodes with a finite
        figure in all three cells, and the others are rows in signoff/pending.
      - The strike bisection tests at both range ends and with the named
-       outcomes, and the ordering goal, step 6. Not yet run.
+       outcomes, and the ordering goal, step 7. Not yet run.
    * - R7
      - The precharge-phase critical charge was overstated.
      - high
@@ -104,7 +106,7 @@ exist yet is marked as not yet run.
      - The strike comes at mid-phase and every 20 ps over the last 100 ps of
        precharge, and each run continues through evaluation. The lowest
        charge is reported with its strike time.
-     - The strike bench at both corners, step 6. Not yet run.
+     - The strike bench at both corners, step 7. Not yet run.
    * - R8
      - cmp16 was slower than the planned baseline at every duty cycle, and
        the baseline hid how much.
@@ -119,8 +121,8 @@ exist yet is marked as not yet run.
        and the energy per compare. The plan states the per-phase budget and
        the cell delay targets (807 ps typ for stage 1) that the cells must
        beat.
-     - The comparison of cmp16 with cmp16_static at both corners, step 5,
-       and again with the final stage 2 in step 7. Not yet run.
+     - The comparison of cmp16 with cmp16_static at both corners, step 6,
+       and again with the final stage 2 in step 8. Not yet run.
    * - R9
      - The duty cycle was measured on a block without stage 2.
      - high
@@ -132,7 +134,7 @@ exist yet is marked as not yet run.
        cmp16's duty cycle is the larger of duty1 and duty2 with the routed
        GN-to-PCK skew added. gt is one NOR after the registers and is off the
        stage-2 path.
-     - The duty1 bench (step 5), the duty2 bench (step 7) and the comparison
+     - The duty1 bench (step 6), the duty2 bench (step 8) and the comparison
        report. Not yet run.
    * - R10
      - The capture latch's hold and the evaluate window depended on
@@ -147,7 +149,7 @@ exist yet is marked as not yet run.
        reports the hold slack at each dlatn_1 D and the GN-to-PCK skew with
        the SPEF at both corners, and the test fails under 20 ps of hold
        slack.
-     - The cmp16 OpenSTA test, step 4. Not yet run.
+     - The cmp16 OpenSTA test, step 5. Not yet run.
    * - R11
      - The CI budget had no headroom once characterisation was counted.
      - medium
@@ -161,7 +163,7 @@ exist yet is marked as not yet run.
        10 minutes of headroom are required.
      - The step wall times that .ci/run prints, with the measured table in
        the README, measured on every landing from step 1. The strakel char
-       step is timed from step 3, when it first runs.
+       step is timed from step 4, when it first runs.
    * - S1
      - OpenSTA could not time the stage-2 pass-gate ripple.
      - high
@@ -180,7 +182,7 @@ exist yet is marked as not yet run.
        OpenSTA with ``set_assigned_delay -cell -rise -max -scene CORNER`` on
        the top slice's PCK-to-Z arc before the minimum-period search, as
        amended by V1, V4 and V8 below.
-     - Stage-2 timing of cmp16, steps 4 and 7 of the order of work. Not yet
+     - Stage-2 timing of cmp16, steps 5 and 8 of the order of work. Not yet
        run.
    * - S2
      - The smallest duty cycle left out the flip-flop that samples the latch.
@@ -199,7 +201,7 @@ exist yet is marked as not yet run.
        the opposite value stored in the latch. cmp16's smallest duty cycle is
        computed at its own period from the larger need plus the routed
        offsets, as amended by V2, V3, V5, V6 and V7 below.
-     - The duty1 bench (step 5) and the duty2 bench (step 7). Not yet run.
+     - The duty1 bench (step 6) and the duty2 bench (step 8). Not yet run.
 
 Findings of the layout work
 ---------------------------
@@ -223,7 +225,7 @@ Findings of the layout work
        band's pSD), too narrow for a cut, and the x and f buses push the
        pull-down diffusion to y = 1.01 um against a limit of 0.96 um (pSD.j,
        Act.b, M1.e).
-     - None in step 1. The ring is contacted on three sides and open towards
+     - None in steps 1 and 2. The ring is contacted on three sides and open towards
        the NWell, as the datasheet states. Closing it needs a Metal2 bus over
        the network or a template with a taller p-band, which is a change of
        the plan and needs its own review.
@@ -239,7 +241,7 @@ on a stand-in made of kit cells (sg13g2_buf_1 as the leaf, sg13g2_inv_1 as
 ckpd, sg13g2_and2_1 as the dynamic cell, sg13g2_dllrq_1 as the latch,
 sg13g2_dfrbp_1 as the flip-flops). No strakel cell was simulated. Each
 finding is a row below, and the fix is now part of S1 or S2. None is covered
-yet, because the parts they govern are built in steps 4 to 7.
+yet, because the parts they govern are built in steps 5 to 8.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +263,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        latch D from 166 ps to 409 ps with 300 ps assigned.
      - Assign with ``-rise -max -scene CORNER`` only, and test that the
        falling arc and the hold slack are unchanged by the assignment.
-     - cmp16 OpenSTA test, step 7. Not yet run.
+     - cmp16 OpenSTA test, step 8. Not yet run.
    * - V2
      - S2 left out the leaf buffer's routed load and the clock-tree offset.
      - high
@@ -272,7 +274,7 @@ yet, because the parts they govern are built in steps 4 to 7.
      - Add per corner, from OpenSTA on the routed cmp16, the leaf-input
        arrival minus the sampling flip-flop's clock arrival and the routed
        leaf delay minus the bench's leaf delay.
-     - Comparison report, step 5. Not yet run.
+     - Comparison report, step 6. Not yet run.
    * - V3
      - duty2 measured rip4 without cmp16's routing between slices.
      - high
@@ -280,7 +282,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        model, so with Cw = C the chain goes from 14 RC to 23 RC.
      - Stage 2's evaluate need in cmp16 is taken from S1's routed chain.
        rip4's duty2 stays as the cell-level bench.
-     - duty2 and the comparison report, step 7. Not yet run.
+     - duty2 and the comparison report, step 8. Not yet run.
    * - V4
      - S1 simulated a route that the minimum-period run replaces.
      - medium
@@ -288,7 +290,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        routed again at its minimum period.
      - Extract, simulate and time again on the final SPEF until the chain
        delay moves by less than 2 % between two passes.
-     - cmp16 block run, step 7. Not yet run.
+     - cmp16 block run, step 8. Not yet run.
    * - V5
      - S2 judged the latch output at an unstated load.
      - medium
@@ -297,7 +299,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        102 ps to 129 ps, so a lightly loaded bench misses about 97 ps.
      - Q is loaded with cmp16's routed net and a dfrbp_1 D pin, and measured
        at that pin.
-     - duty1 and duty2, steps 5 and 7. Not yet run.
+     - duty1 and duty2, steps 6 and 8. Not yet run.
    * - V6
      - S2 measured a duty fraction at one period and added a skew in ps.
      - medium
@@ -305,7 +307,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        Adding the GN-to-PCK skew also counts the ckpd delay twice.
      - The benches publish the need in ps per corner, and the duty cycle is
        computed at cmp16's own period as (need + routed offsets) / T.
-     - Comparison report, step 5. Not yet run.
+     - Comparison report, step 6. Not yet run.
    * - V7
      - S2's setup reading was underspecified and counted slew twice.
      - low
@@ -315,7 +317,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        that already grows with slew.
      - Q must cross 50 % by the setup time read from the table for Q's edge
        at the routed CLK slew.
-     - duty1 and duty2, steps 5 and 7. Not yet run.
+     - duty1 and duty2, steps 6 and 8. Not yet run.
    * - V8
      - S1's summed-arc figure could not be formed.
      - low
@@ -323,7 +325,7 @@ yet, because the parts they govern are built in steps 4 to 7.
        to add up.
      - pgbit_1 is also characterised with XI falling to Z, so the summed
        figure can be formed and reported beside the routed chain.
-     - strakel char on pgbit_1, step 7. Not yet run.
+     - strakel char on pgbit_1, step 8. Not yet run.
 
 The reviewer found these cases sound: a first difference in the bottom group
 is the longest discharge, a top-group difference passes one slice that its
@@ -332,3 +334,129 @@ the clock path through ckpd and the dynamic cell into the latch and on to the
 flip-flop with time borrowing, a latch that starts from the opposite value
 must move, the 50 % duty cycle at typ leaves 275 ps spare, and gt lies
 outside both rules.
+
+Review of the pin access measurement (step 2)
+---------------------------------------------
+
+Step 2 turned the plan's pin rule into a measurement, ``strakel pins``, that
+counts for each signal pin the Metal2 tracks of the router's 0.42 um grid at
+which a single-cut Via1 can stand on the pin, at every offset of the 0.48 um
+site grid and flipped in x. One reviewer who had no part in it was given the
+issue and the plan. It ran the measurement on kit cells, ran OpenROAD's
+``pin_access`` and ``detailed_route`` on single kit cells and on dor8_k2 at
+all seven offsets, and read the access point search of OpenROAD's detailed
+router. Its findings are below. P2 to P4 and P7 to P9 changed the
+measurement. P1 and P5 concern the rule itself, which is the
+specification's and is not changed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 26 28 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The rule of two access columns at every offset is far stricter than
+       the router.
+     - high
+     - 22 of the 23 signal pins of sg13g2_inv_1, nand2_1, nor4_1, dfrbp_1,
+       dllrq_1 and inv_4 have fewer than two columns at their worst offset,
+       while OpenROAD's pin_access finds at least three access points for
+       every one of them at all fourteen placements. Kit pins of 0.23 to
+       0.33 um are reached off the track grid.
+     - None in this step. The rule is the plan's and issue 6 asks for it, so
+       the new cells meet it, and lbbit_1 and dor8_k2, which miss it, are
+       listed. Whether the plan should ask for the router's own access check
+       instead is left to a change of the plan.
+     - tests/test_pins.py prints the kit cells' figures beside the
+       committed cells' on every run; pending rows plan:lbbit_1:pin_access
+       and plan:dor8_k2:pin_access.
+   * - P2
+     - The measurement asked for the whole Via1 landing inside one pin
+       rectangle.
+     - high
+     - A bar of 1.05 x 0.20 um measured 0 columns, while OpenROAD finds two
+       on-track access points at every placement, because the router lets
+       the landing's Metal1 extend past the pin when it keeps its spacing.
+     - A column needs the via's centre on the pin's Metal1, its landing
+       inside the cell and at least the Metal1 spacing (0.18 um) from every
+       other Metal1 shape of the cell.
+     - tests/test_pins.py with pin_bar_two_columns, pin_bar_one_column,
+       pin_bar_apart_two_columns and pin_bar_crowded_no_column (0.01 um
+       apart).
+   * - P3
+     - A landing across two abutting rectangles of one pin was refused.
+     - medium
+     - A pin drawn as two rectangles meeting at x = 0.80 um measured one
+       column fewer than the same pin drawn as one rectangle.
+     - The via's centre may lie anywhere on the union of the pin's
+       rectangles.
+     - pin_bar_split_two_columns.
+   * - P4
+     - A column needed clear Metal2 all the way to the top or bottom edge.
+     - medium
+     - Metal2 obstructions 2.2 um above and below a pin removed every
+       column, while the router checks the via and a stub of three Metal2
+       widths and then goes up through Via2.
+     - The Metal2 of the column is the via's landing with a stub of three
+       Metal2 widths (0.60 um) up or down, kept 0.21 um from other Metal2.
+     - pin_bar_stub_clear and pin_bar_stub_blocked (0.01 um apart).
+   * - P5
+     - The rule makes every signal pin about 1 um long in x.
+     - medium
+     - Two columns at every offset need a Metal1 bar of at least 0.78 um
+       between the outermost via centres. Ten such pins in dor8_k2 take
+       about 11.5 um of horizontal track, more than the 9.6 um cell.
+     - None in this step; it follows from P1. ckpd_4 draws its pins as bars
+       of 1.30 and 1.62 um. The redrawn dor8_k2 of step 3 must spend two
+       to three inner Metal1 tracks on pins.
+     - dor8_k2 redraw, step 3. Not yet run.
+   * - P6
+     - The pending rows for lbbit_1 and dor8_k2 read as a routing failure
+       that the router does not show.
+     - medium
+     - Fourteen dor8_k2 placed at every offset pass OpenROAD's pin_access
+       with no pin lacking access and detailed_route ends with no violation.
+     - The rows now say that the cells miss the project's rule and that the
+       router found access.
+     - signoff/pending.
+   * - P7
+     - Each cell is measured alone, so Metal2 near a side edge can take a
+       column that the neighbour's own count includes.
+     - low
+     - Metal2 from x = W - 0.20 um to W in one cell lies 0.14 um from the
+       wire of a neighbour's column at 0.24 um, under the 0.21 um spacing.
+     - Committed cells keep Metal2 at least the Metal2 spacing from their
+       side edges.
+     - test_committed_metal2_keeps_off_the_side_edges, with the cases
+       metal2_near_side and metal2_apart_from_side.
+   * - P8
+     - The LEF reader stopped on the kit's PROPERTY lines.
+     - low
+     - Every MACRO of sg13g2_stdcell.lef gave an unparsed line.
+     - Macro-level PROPERTY and the kit's pin statements are read, and any
+       other line still stops the measurement.
+     - test_kit_cells_are_read_and_measured (all kit macros), with the cases
+       pin_bar_with_property and pin_polygon.
+   * - P9
+     - A pin with Metal2 was counted with its own Metal2 as a blocker and no
+       reason given.
+     - low
+     - A Metal1 bar with a Metal2 rectangle in the same pin measured 0
+       columns.
+     - A pin with a shape on Via1 or above fails the rule in its own right,
+       and strakel build moves such shapes of Magic's LEF into OBS, so a
+       Metal2 jumper on a pin's net is an obstruction.
+     - pin_with_metal2; lef/ckpd_4.lef, whose PCK jumper is in OBS.
+
+The reviewer found these cases sound: the offsets {0, 0.06, ..., 0.36} um
+(the flow placed a core at x = 17.76 um, which is 0.12 um off the Metal2
+grid), flipping about the cell width for MY and R180, no column at x = 0 or
+at the cell width, several rectangles counted once per column, obstructions
+blocking columns, the three single-cut landings read from the tech LEF, and
+the tracks read from make_tracks.tcl. OpenROAD's planar Metal1 access is not
+used for standard-cell pins, so counting via access only is right.
