@@ -35,9 +35,10 @@ VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 
 CK is a horizontal Metal1 bar of 1.30 x 0.23 um in the lower row
 (y = 1.57 to 1.80 um). PCK is a bar of 1.62 x 0.29 um in the upper row
-(y = 5.715 to 6.005 um). Counted on lef/ckpd_4.lef of commit 2b30e20 with the
-plan's pin access rule, CK has at least two access columns and PCK at least
-three for every track offset phi, both unflipped and flipped in x. The CK wire
+(y = 5.715 to 6.005 um). ``strakel pins ckpd_4`` counts at least two Metal2
+access columns for CK and three for PCK at every placement against the
+router's 0.42 um Metal2 tracks, unflipped and flipped in x, which meets the
+plan's pin rule. The CK wire
 leaves towards the bottom edge and the PCK wire towards the top edge, so
 neither passes the Metal2 jumper.
 
