@@ -67,22 +67,22 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 380 0 0 {name=N_EN l=0.13u w=0.42u ng=1 m=1 m
 C {lab_pin.sym} 220 410 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 380 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} 280 300 0 1 {name=l5 lab=enable}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 130 0 0 {name=P_D l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 130 0 0 {name=P_D l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 100 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 540 130 0 1 {name=l7 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=P_IN l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 220 0 0 {name=P_IN l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 220 0 0 {name=l8 lab=GN}
 C {lab_pin.sym} 540 220 0 1 {name=l9 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 380 0 0 {name=N_IN l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 380 0 0 {name=N_IN l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 380 0 0 {name=l10 lab=enable}
 C {lab_pin.sym} 540 380 0 1 {name=l11 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 470 0 0 {name=N_D l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 470 0 0 {name=N_D l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 500 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 540 470 0 1 {name=l13 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=P_Q l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=P_Q l=0.13u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 190 0 0 {name=l14 lab=VDD}
 C {lab_pin.sym} 1060 220 0 1 {name=l15 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=N_Q l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 380 0 0 {name=N_Q l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 0 {name=l16 lab=VSS}
 C {lab_pin.sym} 1060 380 0 1 {name=l17 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 630 0 1 {name=P_FB l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
