@@ -70,17 +70,23 @@ meas tran gn_q_fall_slew trig v(q_gq) val=$&high fall=1 targ v(q_gq) val=$&low f
 * pin capacitance, input charge over one edge divided by the swing
 meas tran d_charge_rise integ i(vd_dq) from=0.9n to=2.5n
 meas tran d_charge_fall integ i(vd_dq) from=3.9n to=5.5n
+meas tran kit_d_charge_rise integ i(vd_kit) from=0.9n to=2.5n
+meas tran kit_d_charge_fall integ i(vd_kit) from=3.9n to=5.5n
 meas tran gn_charge_rise integ i(vgn_gq) from=0.9n to=2.5n
 meas tran gn_charge_fall integ i(vgn_gq) from=2.9n to=4.5n
 let d_cap_rise = -d_charge_rise / supply
 let d_cap_fall = d_charge_fall / supply
 let gn_cap_rise = -gn_charge_rise / supply
 let gn_cap_fall = gn_charge_fall / supply
-print d_cap_rise d_cap_fall gn_cap_rise gn_cap_fall
+let kit_d_cap_rise = -kit_d_charge_rise / supply
+let kit_d_cap_fall = kit_d_charge_fall / supply
+print d_cap_rise d_cap_fall gn_cap_rise gn_cap_fall kit_d_cap_rise kit_d_cap_fall
 
 * supply energy of one D edge while transparent, less the static current over the same window;
 * the Q rising edge also loses the C V^2 that the supply puts into the load
 meas tran static avg i(vdd_dq) from=0.5n to=0.9n
+let leakage = -static * supply
+print leakage
 meas tran supply_rise integ i(vdd_dq) from=0.9n to=2.9n
 meas tran supply_fall integ i(vdd_dq) from=3.9n to=5.9n
 let energy_rise = -(supply_rise - static * 2n) * supply - load * supply * supply
