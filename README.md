@@ -13,7 +13,7 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 | dor8_k1, dor8_nk, dor4_k2 | dynamic OR8 with a weak keeper and with none, dynamic OR4 | not drawn |
 | pgbit_1 | pass-gate ripple slice | not drawn |
 | ckpd_4, ckpd_8 | precharge clock driver, PCK = !CK | not drawn |
-| dlatn_1 | capture latch, transparent while GN is low | not drawn |
+| dlatn_1 | capture latch, transparent while GN is low | drawn, signoff drawn checks |
 
 Each drawn cell has a datasheet in doc/cells/. Everything of the plan that is not built or not met yet is a row in signoff/pending, with its reason.
 
