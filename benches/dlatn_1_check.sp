@@ -1,5 +1,5 @@
 dlatn_1 delay, slew, pin capacitance, energy and hold stability on the extracted netlist
-* typ corner; the slow run uses mos_ss, supply=1.08 and .temp 125 on the three corner lines
+* typ corner, the slow run sets mos_ss, supply=1.08 and .temp 125 on the three corner lines
 * run from build/bench/CORNER beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2
 
 .lib cornerMOSlv.lib mos_tt
@@ -11,7 +11,7 @@ dlatn_1 delay, slew, pin capacitance, energy and hold stability on the extracted
 
 .param ramp={96.6p/0.6} load=6f half={supply/2}
 
-* D to Q while transparent, on dlatn_1 and on the kit's sg13g2_dllrq_1
+* D to Q while transparent, dlatn_1 and the kit's sg13g2_dllrq_1
 vdd_dq vdd_dq 0 {supply}
 vd_dq d_dq 0 pwl(0 0 1n 0 {1n+ramp} {supply} 4n {supply} {4n+ramp} 0)
 vgn_dq gn_dq 0 0
@@ -23,7 +23,7 @@ vd_kit d_kit 0 pwl(0 0 1n 0 {1n+ramp} {supply} 4n {supply} {4n+ramp} 0)
 xkit q_kit d_kit 0 vdd_kit vdd_kit 0 sg13g2_dllrq_1
 ckit q_kit 0 {load}
 
-* GN falling to Q: capture 0, D rises while closed, open, capture 1, D falls while closed, open
+* GN falling to Q, both edges
 vdd_gq vdd_gq 0 {supply}
 vd_gq d_gq 0 pwl(0 0 2n 0 {2n+ramp} {supply} 6n {supply} {6n+ramp} 0)
 vgn_gq gn_gq 0 pwl(0 0 1n 0 {1n+ramp} {supply} 3n {supply} {3n+ramp} 0
@@ -31,7 +31,7 @@ vgn_gq gn_gq 0 pwl(0 0 1n 0 {1n+ramp} {supply} 3n {supply} {3n+ramp} 0
 xgq d_gq gn_gq q_gq vdd_gq 0 dlatn_1
 cgq q_gq 0 {load}
 
-* D toggling while closed, over a stored 1 and a stored 0
+* D toggling over a stored 1 and a stored 0
 vtoggle toggle 0 pulse(0 {supply} 2n {ramp} {ramp} {0.5n-ramp} 1n 5)
 vd_one d_one 0 pwl(0 {supply} 1.5n {supply} {1.5n+ramp} 0 2n 0 {2n+ramp} {supply} 2.5n {supply} {2.5n+ramp} 0
 + 3n 0 {3n+ramp} {supply} 3.5n {supply} {3.5n+ramp} 0 4n 0 {4n+ramp} {supply} 4.5n {supply} {4.5n+ramp} 0
@@ -53,7 +53,7 @@ let low = 0.2 * supply
 let high = 0.8 * supply
 let load = @cdq[capacitance]
 
-* delays and output slews, input 50 % to output 50 %, slews 20 to 80 %
+* delays and slews
 meas tran d_q_rise trig v(d_dq) val=$&half rise=1 targ v(q_dq) val=$&half rise=1
 meas tran d_q_fall trig v(d_dq) val=$&half fall=1 targ v(q_dq) val=$&half fall=1
 meas tran q_rise_slew trig v(q_dq) val=$&low rise=1 targ v(q_dq) val=$&high rise=1
@@ -67,7 +67,7 @@ meas tran gn_q_fall trig v(gn_gq) val=$&half fall=2 targ v(q_gq) val=$&half fall
 meas tran gn_q_rise_slew trig v(q_gq) val=$&low rise=1 targ v(q_gq) val=$&high rise=1
 meas tran gn_q_fall_slew trig v(q_gq) val=$&high fall=1 targ v(q_gq) val=$&low fall=1
 
-* pin capacitance, input charge over one edge divided by the swing
+* pin capacitance
 meas tran d_charge_rise integ i(vd_dq) from=0.9n to=2.5n
 meas tran d_charge_fall integ i(vd_dq) from=3.9n to=5.5n
 meas tran kit_d_charge_rise integ i(vd_kit) from=0.9n to=2.5n
@@ -82,8 +82,7 @@ let kit_d_cap_rise = -kit_d_charge_rise / supply
 let kit_d_cap_fall = kit_d_charge_fall / supply
 print d_cap_rise d_cap_fall gn_cap_rise gn_cap_fall kit_d_cap_rise kit_d_cap_fall
 
-* supply energy of one D edge while transparent, less the static current over the same window;
-* the Q rising edge also loses the C V^2 that the supply puts into the load
+* energy per D edge, less leakage, and less the load's C V^2 when Q rises
 meas tran static avg i(vdd_dq) from=0.5n to=0.9n
 let leakage = -static * supply
 print leakage
@@ -98,7 +97,7 @@ let kit_energy_rise = -(kit_supply_rise - kit_static * 2n) * supply - load * sup
 let kit_energy_fall = -(kit_supply_fall - kit_static * 2n) * supply
 print energy_rise energy_fall kit_energy_rise kit_energy_fall
 
-* stored value under D toggling, five full D periods after GN rises
+* stored value under D toggling
 meas tran held_one_low min v(q_one) from=1.5n to=9n
 meas tran held_zero_high max v(q_zero) from=1.5n to=9n
 meas tran state_one_high max v(xone.state) from=1.5n to=9n

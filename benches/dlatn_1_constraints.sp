@@ -1,5 +1,5 @@
 dlatn_1 setup, hold and shortest GN low pulse by bisection on the extracted netlist
-* typ corner; the slow run uses mos_ss, supply=1.08 and .temp 125 on the three corner lines
+* typ corner, the slow run sets mos_ss, supply=1.08 and .temp 125 on the three corner lines
 * run from build/bench/CORNER beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2
 
 .lib cornerMOSlv.lib mos_tt
@@ -14,15 +14,15 @@ dlatn_1 setup, hold and shortest GN low pulse by bisection on the extracted netl
 
 vdd vdd 0 {supply}
 
-* capture: GN rises at close; D moves from first to second at change and back at back (50 % points)
+* capture, GN rising at close, D from first to second at change and back at back
 vgn_cap gn_cap 0 pwl(0 0 {close-ramp/2} 0 {close+ramp/2} {supply})
 vd_cap d_cap 0 pwl(0 {first} {change-ramp/2} {first} {change+ramp/2} {second}
 + {back-ramp/2} {second} {back+ramp/2} {first})
 xcap d_cap gn_cap q_cap vdd 0 dlatn_1
 ccap q_cap 0 {load}
 
-* pulse: old is stored at 1 ns, D moves to new, then GN is low for width between its 50 % points;
-* the two ramps meet above 0 V when width is shorter than one ramp
+* pulse, old stored at 1 ns, D to new, GN low for width between its 50 % points
+* The two ramps of GN meet above 0 V when width is shorter than one ramp.
 vd_pulse d_pulse 0 pwl(0 {old} {1.5n-ramp/2} {old} {1.5n+ramp/2} {new})
 bgn_pulse gn_pulse 0 v = {supply} * min(min(max((time - 1n) / {ramp} + 0.5, 0), 1),
 + max(min(max(({start} - time) / {ramp} + 0.5, 0), 1), min(max((time - {start} - {width}) / {ramp} + 0.5, 0), 1)))
@@ -33,8 +33,8 @@ cpulse q_pulse 0 {load}
 .tran 2p 6n 0 2p
 
 .control
-* pass means Q stays within 10 % of the rail it must hold, over the window below;
-* ngspice drops vectors at each run, so the loop state is kept in shell variables
+* A run passes when Q stays within 10 % of the rail it must hold over the window.
+* ngspice drops vectors at each run, so the loop keeps its state in shell variables.
 set halvings = 12
 run
 let level = v(vdd)[0]
@@ -45,7 +45,7 @@ set close = $&close
 set start = $&start
 destroy all
 
-* tests 0 and 1 setup, 2 and 3 hold, 4 and 5 GN low pulse; even tests move D (or Q) up
+* tests 0 and 1 setup, 2 and 3 hold, 4 and 5 GN low pulse, even tests with D rising
 set test = 0
 while $test < 6
   let kind = floor($test / 2)
