@@ -14,7 +14,7 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 | pgbit_1 | pass-gate ripple slice | not drawn |
 | ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn, signoff drawn checks |
 | ckpd_8 | precharge clock driver, drive 8, PCK = !CK | not drawn |
-| dlatn_1 | capture latch, transparent while GN is low | not drawn |
+| dlatn_1 | capture latch, transparent while GN is low | drawn, signoff drawn checks |
 
 Each drawn cell has a datasheet in doc/cells/. Everything of the plan that is not built or not met yet is a row in signoff/pending, with its reason.
 
