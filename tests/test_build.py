@@ -62,3 +62,33 @@ def test_missing_symbol_fails(project_copy):
     with pytest.raises(StrakelError, match="sg13_lv_nosuchdevice of M2 is missing"):
         schematic.netlist("missing_symbol", project_copy)
     assert not (project_copy / "build" / "schematic" / "missing_symbol.spice").exists()
+
+
+def ntap_contacts(gds):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(6, 0)))
+    return sorted(round(box.center().x * layout.dbu, 3) for box in (polygon.bbox() for polygon in region.each())
+                  if abs(box.center().y * layout.dbu - 3.78) < 0.01)
+
+
+def test_ntap_gap_drops_exactly_one_contact(project_copy):
+    folder = project_copy / "cells" / "gap_one"
+    folder.mkdir()
+    shutil.copyfile(CASES / "ntap_gap_one_contact.tcl.j2", folder / "gap_one.tcl.j2")
+    from strakel import layout
+
+    result = layout.build("gap_one", project_copy)
+    assert ntap_contacts(result["gds"]) == [0.24, 1.2]
+
+
+def test_ntap_gap_between_two_contacts_stops(project_copy):
+    folder = project_copy / "cells" / "gap_two"
+    folder.mkdir()
+    shutil.copyfile(CASES / "ntap_gap_two_contacts.tcl.j2", folder / "gap_two.tcl.j2")
+    result = run_strakel(["build", "gap_two"], cwd=project_copy)
+    assert result.returncode != 0
+    assert "drops 2 contacts, not exactly one" in result.stderr
+    assert not (project_copy / "build" / "gds" / "gap_two.gds").exists()

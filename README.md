@@ -8,13 +8,13 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 
 | Cell | Function | State |
 |---|---|---|
-| lbbit_1 | look-behind bit slice: G = !A & B & EQI, EQO = EQI & (A ~^ B) | drawn, signoff drawn checks |
-| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um) | drawn, signoff drawn checks |
+| lbbit_1 | look-behind bit slice: G = !A & B & EQI, EQO = EQI & (A ~^ B) | drawn, signoff drawn checks and logic on its Verilog body |
+| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um) | drawn, signoff drawn checks and logic on its Verilog body |
 | dor8_k1, dor8_nk, dor4_k2 | dynamic OR8 with a weak keeper and with none, dynamic OR4 | not drawn |
 | pgbit_1 | pass-gate ripple slice | not drawn |
-| ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn, signoff drawn checks |
+| ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn, signoff drawn checks and logic on its Verilog body |
 | ckpd_8 | precharge clock driver, drive 8, PCK = !CK | not drawn |
-| dlatn_1 | capture latch, transparent while GN is low | drawn, signoff drawn checks |
+| dlatn_1 | capture latch, transparent while GN is low | drawn, signoff drawn checks and logic on its Verilog body |
 
 Each drawn cell has a datasheet in doc/cells/. Everything of the plan that is not built or not met yet is a row in signoff/pending, with its reason.
 
