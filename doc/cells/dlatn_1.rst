@@ -49,12 +49,10 @@ VSS    inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 
 Each signal pin has a horizontal Metal1 bar 0.21 um high. D is 1.495 um long
 at y = 1.45 um, Q is 1.205 um long at y = 2.205 um and GN is 1.285 um long at
-y = 6.44 um. The cell has no Metal2. Measured on lef/dlatn_1.lef, every pin
-offers at least two Metal2 access columns for each of the seven track offsets
-of the 0.42 um Metal2 pitch against the 0.48 um site, in both the unflipped
-and the MY placement. Note that a landing of 0.29 um needs a bar of 1.13 um
-to be sure of two columns at every offset, so the bars are longer than the
-plan's 0.99 um.
+y = 6.44 um. The cell has no Metal2. ``strakel pins dlatn_1`` counts at least
+3, 2 and 2 Metal2 access columns for D, Q and GN at every placement against
+the router's 0.42 um Metal2 tracks, unflipped and flipped in x, which meets
+the plan's pin rule.
 
 Devices
 -------
