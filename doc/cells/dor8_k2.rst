@@ -36,8 +36,9 @@ VSS        inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 
 Every signal pin is a vertical Metal1 bar 0.26 um wide, centred on a track
 of the tech LEF's 0.48 um Metal2 pitch. The router uses a 0.42 um pitch, and
-``strakel pins dor8_k2`` finds no Metal2 access column for any signal pin at
-its worst placement. This is a listed miss in signoff/pending.
+``strakel pins dor8_k2`` finds no Metal2 access column for D0 to D7 and PCK at
+their worst placement (Z has three). This misses the plan's pin rule and is
+listed in signoff/pending.
 
 Devices
 -------

@@ -45,9 +45,9 @@ VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 The signal pins are on Metal1. A, B and G are in the lower row, EQI and EQO
 in the upper row. They were placed for the tech LEF's 0.48 um Metal2 pitch.
 Against the router's 0.42 um pitch, ``strakel pins lbbit_1`` finds at least
-two Metal2 access columns at every placement only for B; A and EQI keep one
-and G and EQO none at their worst placement. This is a listed miss in
-signoff/pending.
+two Metal2 access columns at every placement only for B. A, EQO and EQI keep
+one and G none at their worst placement. This misses the plan's pin rule and
+is listed in signoff/pending.
 
 Devices
 -------
