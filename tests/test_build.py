@@ -3,6 +3,13 @@ import shutil
 from conftest import CASES, ROOT, run_strakel
 
 
+def case_cell(project, case, name):
+    folder = project / "cells" / name
+    folder.mkdir()
+    shutil.copyfile(CASES / case, folder / f"{name}.tcl.j2")
+    return folder
+
+
 def test_unknown_cell_stops(project_copy):
     shutil.copytree(ROOT / "cells" / "lbbit_1", project_copy / "cells" / "lbbit_1")
     result = run_strakel(["build", "lbbit_1", "nosuchcell"], cwd=project_copy)
@@ -22,9 +29,7 @@ def test_wrong_kit_build_stops(project_copy):
 
 
 def test_magic_failure_leaves_no_gds(project_copy):
-    folder = project_copy / "cells" / "broken"
-    folder.mkdir()
-    shutil.copyfile(CASES / "unknown_magic_command.tcl.j2", folder / "broken.tcl.j2")
+    case_cell(project_copy, "unknown_magic_command.tcl.j2", "broken")
     result = run_strakel(["build", "broken"], cwd=project_copy)
     assert result.returncode != 0
     assert "magic failed" in result.stderr
@@ -75,9 +80,7 @@ def ntap_contacts(gds):
 
 
 def test_ntap_gap_drops_exactly_one_contact(project_copy):
-    folder = project_copy / "cells" / "gap_one"
-    folder.mkdir()
-    shutil.copyfile(CASES / "ntap_gap_one_contact.tcl.j2", folder / "gap_one.tcl.j2")
+    case_cell(project_copy, "ntap_gap_one_contact.tcl.j2", "gap_one")
     from strakel import layout
 
     result = layout.build("gap_one", project_copy)
@@ -85,9 +88,7 @@ def test_ntap_gap_drops_exactly_one_contact(project_copy):
 
 
 def test_ntap_gap_between_two_contacts_stops(project_copy):
-    folder = project_copy / "cells" / "gap_two"
-    folder.mkdir()
-    shutil.copyfile(CASES / "ntap_gap_two_contacts.tcl.j2", folder / "gap_two.tcl.j2")
+    case_cell(project_copy, "ntap_gap_two_contacts.tcl.j2", "gap_two")
     result = run_strakel(["build", "gap_two"], cwd=project_copy)
     assert result.returncode != 0
     assert "drops 2 contacts, not exactly one" in result.stderr
