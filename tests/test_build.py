@@ -1,4 +1,8 @@
 import shutil
+import tempfile
+from pathlib import Path
+
+import pytest
 
 from conftest import CASES, ROOT, run_strakel
 
@@ -93,3 +97,33 @@ def test_ntap_gap_between_two_contacts_stops(project_copy):
     assert result.returncode != 0
     assert "drops 2 contacts, not exactly one" in result.stderr
     assert not (project_copy / "build" / "gds" / "gap_two.gds").exists()
+
+
+@pytest.mark.parametrize("case", ["lef_pin_with_jumper.lef", "lef_pin_with_jumper_no_obs.lef"])
+def test_pin_metal2_moves_to_obstructions(case):
+    from strakel import layout, pins
+
+    moved = layout.pins_to_obstructions((CASES / case).read_text(), "jumper_case")
+    cell = pins.read_macro(CASES / case)
+    assert cell["pins"]["PCK"]["layers"]["Metal2"] == [(0.71, 2.99, 0.91, 4.57)]
+    with tempfile.TemporaryDirectory() as folder:
+        written = Path(folder) / "moved.lef"
+        written.write_text(moved)
+        cell = pins.read_macro(written)
+    assert sorted(cell["pins"]["PCK"]["layers"]) == ["Metal1"]
+    assert cell["obstructions"]["Metal2"] == [(0.71, 2.99, 0.91, 4.57)]
+
+
+def test_lef_without_upper_pin_shapes_is_unchanged():
+    from strakel import layout
+
+    text = (ROOT / "lef" / "dlatn_1.lef").read_text()
+    assert layout.pins_to_obstructions(text, "dlatn_1") == text
+
+
+def test_pin_polygon_on_metal2_stops():
+    from strakel import layout
+    from strakel.errors import StrakelError
+
+    with pytest.raises(StrakelError, match="not a RECT"):
+        layout.pins_to_obstructions((CASES / "lef_pin_polygon_on_metal2.lef").read_text(), "jumper_case")
