@@ -26,6 +26,12 @@ def kit_copy(tmp_path):
     target = tmp_path / "pdk" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
     for folder in ("lef", "gds"):
         shutil.copytree(source / folder, target / folder)
+    decks = Path("libs.tech") / "klayout" / "tech" / "drc" / "rule_decks"
+    (tmp_path / "pdk" / "ihp-sg13g2" / decks).mkdir(parents=True)
+    shutil.copyfile(
+        Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / decks / "sg13g2_tech_default.json",
+        tmp_path / "pdk" / "ihp-sg13g2" / decks / "sg13g2_tech_default.json",
+    )
     return tmp_path / "pdk"
 
 

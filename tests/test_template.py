@@ -19,6 +19,10 @@ def test_kit_values():
     assert data["tracks"]["Metal2"]["width"] == 0.2
     assert data["tracks"]["Metal2"]["spacing"] == 0.21
     assert data["via1"]["metal1_landings"] == [[0.29, 0.29], [0.29, 0.21], [0.21, 0.29]]
+    assert data["rules"] == {
+        "NW_a": 0.62, "NW_b": 0.62, "NW_c": 0.31, "NW_e": 0.24, "NW_f": 0.24,
+        "pSD_b": 0.31, "Gat_d": 0.07, "Cnt_c": 0.07,
+    }
 
 
 def test_committed_template_is_current(tmp_path):
@@ -118,3 +122,26 @@ def test_unset_flow_stops(tmp_path):
 def test_tech_lef_without_single_cut_via_fails():
     with pytest.raises(StrakelError, match="no single-cut DEFAULT via on Via1"):
         template.read_via_landings(CASES / "rail_centred.lef")
+
+
+def test_missing_rule_file_stops(tmp_path, kit_copy):
+    rules = kit_copy / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    rules.unlink()
+    output = tmp_path / "tech" / "template.toml"
+    result = run_strakel(["template", "--output", str(output)], cwd=tmp_path, env={"PDK_ROOT": str(kit_copy)})
+    assert result.returncode != 0
+    assert "sg13g2_tech_default.json" in result.stderr
+    assert result.stderr.strip().count("\n") == 0
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rules_without_nw_e.json", "no rule NW_e"),
+    ("rules_garbled_value.json", "rule pSD_b is '0.31um', not a positive length"),
+    ("rules_zero_value.json", "rule Gat_d is 0, not a positive length"),
+    ("rules_not_json.json", "not JSON"),
+    ("rules_without_table.json", "no drc_rules table"),
+])
+def test_garbled_rules_fail(case, message):
+    with pytest.raises(StrakelError, match=message):
+        template.read_rules(CASES / case)
