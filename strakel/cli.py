@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import layout, pins, schematic, simulate, site, template
+from strakel import layout, picture, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -94,6 +94,14 @@ def command_pins(arguments):
     return 1 if short else 0
 
 
+def command_picture(arguments):
+    root = project_root()
+    for cell in selected_cells(arguments.cells, root):
+        output = picture.render(root / "build" / "gds" / f"{cell}.gds", cell, root / "doc" / "cells" / f"{cell}.png")
+        print(f"{cell}: {output.relative_to(root)}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="strakel", description="dynamic comparator cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -116,6 +124,10 @@ def parser():
     access.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     access.add_argument("--folder", default="lef", help="folder of the LEF views (default lef)")
     access.set_defaults(handler=command_pins)
+
+    image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")
+    image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
+    image.set_defaults(handler=command_picture)
 
     sim = commands.add_parser("sim", help="simulate a block in Icarus and print the Table I rows")
     sim.add_argument("block", metavar="BLOCK", help="cmp8")
