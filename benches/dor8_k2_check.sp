@@ -12,11 +12,11 @@
 .param load = 6f
 .param half = {vdd / 2}
 
-* D0 is high through the first evaluate and the precharge after it; D1 rises 2.5 ns into the second evaluate
+* D0 is high through the first evaluate and the 9.5 ns precharge after it; D1 rises 2.5 ns into the second evaluate
 vdd vdd 0 {vdd}
-vpck pck 0 pwl(0 0 1.0n 0 '1.0n+ramp' {vdd} 2.5n {vdd} '2.5n+ramp' 0 5.0n 0 '5.0n+ramp' {vdd} 8.5n {vdd} '8.5n+ramp' 0)
-vd0 d0 0 pwl(0 {vdd} 4.6n {vdd} '4.6n+ramp' 0)
-vd1 d1 0 pwl(0 0 7.5n 0 '7.5n+ramp' {vdd})
+vpck pck 0 pwl(0 0 1.0n 0 '1.0n+ramp' {vdd} 2.5n {vdd} '2.5n+ramp' 0 12.5n 0 '12.5n+ramp' {vdd} 16.0n {vdd} '16.0n+ramp' 0)
+vd0 d0 0 pwl(0 {vdd} 12.1n {vdd} '12.1n+ramp' 0)
+vd1 d1 0 pwl(0 0 15.0n 0 '15.0n+ramp' {vdd})
 x1 d0 d1 0 0 0 0 0 0 pck z vdd 0 dor8_k2
 cz z 0 {load}
 
@@ -25,7 +25,7 @@ vfight vfight 0 {vdd}
 vzero zero 0 0
 x2 vfight 0 0 0 0 0 0 0 vfight zero vfight 0 dor8_k2
 
-.tran 1p 9.5n
+.tran 1p 17n
 
 * delays from input 50 % to output 50 %, slews from 20 to 80 %
 .meas tran pck_to_x trig v(pck) val={half} rise=1 targ v(x1.x) val={half} fall=1
@@ -37,19 +37,22 @@ x2 vfight 0 0 0 0 0 0 0 vfight zero vfight 0 dor8_k2
 .meas tran z_fall_slew trig v(z) val={0.8 * vdd} fall=1 targ v(z) val={0.2 * vdd} fall=1
 
 * input charge over the swing: D1 while x falls, PCK while the foot and precharge gates switch
-.meas tran d1_charge integ i(vd1) from=7.45n to=8.45n
+.meas tran d1_charge integ i(vd1) from=14.95n to=15.95n
 .meas tran pck_charge integ i(vpck) from=0.95n to=1.95n
 
-* supply charge of one evaluate with D0 high and the precharge after it, load included
-.meas tran cycle_charge integ i(vdd) from=0.95n to=4.5n
+* supply charge of a 3 ns cycle, evaluate with D0 high and the precharge after it, load included
+.meas tran cycle_charge integ i(vdd) from=0.95n to=3.95n
 
-* precharge with D0 high, late enough for the foot node to have settled
-.meas tran supply_tail avg i(vdd) from=4.0n to=4.55n
-.meas tran f_tail find v(x1.f) at=4.55n
+* precharge with D0 high: x charges the foot node through D0, so the supply current decays slowly
+.meas tran supply_1ns avg i(vdd) from=3.4n to=3.6n
+.meas tran supply_3ns avg i(vdd) from=5.4n to=5.6n
+.meas tran supply_9ns avg i(vdd) from=11.4n to=11.6n
+.meas tran f_1ns find v(x1.f) at=3.5n
+.meas tran f_9ns find v(x1.f) at=11.5n
 
 * keeper holds x through an evaluate with every input low
-.meas tran hold_z_max max v(z) from=5.3n to=7.5n
-.meas tran hold_x_min min v(x1.x) from=5.3n to=7.5n
+.meas tran hold_z_max max v(z) from=12.8n to=15.0n
+.meas tran hold_x_min min v(x1.x) from=12.8n to=15.0n
 .meas tran fight_x find v(x2.x) at=1n
 
 .end
