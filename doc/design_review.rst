@@ -10,10 +10,11 @@ the plan.
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or signoff item that covers it, together with the step of the plan's
-order of work that builds that test. The project is at step 2, in which
-lbbit_1, dor8_k2, ckpd_4 and dlatn_1 go through signoff's drawn checks (drc,
-abutment, lvs, pex, lef and original) and its logic check on their written
-Verilog bodies, and cmp8 is simulated in Icarus. A test that does not exist
+order of work that builds that test. The project is at step 3, in which
+dor8_k2 is redrawn in both rows with a closed guard ring. lbbit_1, dor8_k2,
+ckpd_4 and dlatn_1 go through signoff's drawn checks (drc, abutment, lvs, pex,
+lef and original) and its logic check on their written Verilog bodies, and
+cmp8 is simulated in Icarus. A test that does not exist
 yet is marked as not yet run.
 
 .. list-table::
@@ -225,12 +226,83 @@ Findings of the layout work
        band's pSD), too narrow for a cut, and the x and f buses push the
        pull-down diffusion to y = 1.01 um against a limit of 0.96 um (pSD.j,
        Act.b, M1.e).
-     - None in steps 1 and 2. The ring is contacted on three sides and open towards
-       the NWell, as the datasheet states. Closing it needs a Metal2 bus over
-       the network or a template with a taller p-band, which is a change of
-       the plan and needs its own review.
-     - signoff drc and abutment on dor8_k2 (passing, ring open), and the
-       pending row plan:dor8_k2:guard_ring.
+     - Open in steps 1 and 2. The plan's section on guard rings in dynamic
+       cells (G1 to G4 below) answers it. In step 3 the ring is closed by
+       raising the NWell's lower edge over it and moving every device but
+       the inputs to the upper row, and ``x`` and ``f`` cross the VDD rail
+       in poly and Metal2 jumpers outside the ring.
+     - signoff drc, abutment, lvs, pex, lef and original on dor8_k2, all
+       passing at commit 0fee2b7. The pending row plan:dor8_k2:guard_ring
+       is closed.
+
+Guard ring in dynamic cells
+---------------------------
+
+The plan's rule for the ring was reviewed before step 3, and its findings are
+restated here in the project's terms with what now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 26 28 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - A strapped top bar leaves no contacted pMOS room above the raised
+       NWell edge.
+     - high
+     - With the pins' Metal2 crossings of step 1 at y = 1.68 and 2.10 um,
+       the bar's diffusion lands at y = 2.315 to 2.615 um, the NWell at
+       2.855 um (NW.f) and p+ diffusion at 3.165 um (NW.c), while a gate end
+       cap must stop it at 3.38 um under the ntap: 0.215 um is left, less
+       than the 0.30 um a contacted diffusion needs.
+     - The pMOS devices go to the other row or beside the ring. The edge
+       rises at most to 3.39 um (NW.e). ``x``, ``f`` and PCK leave the ring
+       in Metal1 through one gap in the bar's Metal1, and every bar contact
+       reaches VSS in Metal1.
+     - dor8_k2 at commit 0fee2b7: every pMOS in the upper row, the edge at
+       3.39 um, ``x`` and ``f`` through one gap, signoff drc, lvs and
+       abutment passing.
+   * - G2
+     - A gap in the ntap strip eased the kit's way of tying the well.
+     - medium
+     - LU.a allows 20 um to a tie, so a rule of one contact within the tap
+       distance would have allowed a single ntap cut in a 9.6 um cell, where
+       the kit cuts every 0.48 um (29 cuts in sg13g2_dfrbp_1).
+     - A gap holds one poly line, 0.27 um of diffusion with exactly one cut
+       dropped, and the cuts keep the 0.48 um pitch elsewhere. The shared
+       ties macro stops the build when a gap would drop any other number of
+       cuts.
+     - tests/test_build.py with the cases ntap_gap_one_contact and
+       ntap_gap_two_contacts. dor8_k2's datasheet counts 14 ntap cuts in
+       7.20 um with one dropped for the ``x`` poly line. signoff drc.
+   * - G3
+     - The comparison of step 5 needed a result of step 6.
+     - medium
+     - The period at the best duty cycle needs duty1, which runs on cmp8 in
+       step 6, and cmp8 is not drawn before cmp16 routes.
+     - Step 5 reports the 50 % period, the latency and the area. The
+       best-duty rows stay pending until step 6.
+     - The pending rows plan:bench:duty1 and plan:report:comparison. Not
+       yet run.
+   * - G4
+     - The new edges depended on rule values that the template did not hold.
+     - low
+     - The raised edge, the edge strips and the gap need NW.a, NW.b, NW.c,
+       NW.e, NW.f and Gat.d, which tech/template.toml lacked, so layout
+       templates would have written them in as numbers.
+     - ``strakel template`` reads NW.a, NW.b, NW.c, NW.e, NW.f, pSD.b, Gat.d
+       and Cnt.c from the kit's sg13g2_tech_default.json into ``[rules]``.
+       The shared raised_well macro and dor8_k2's template compute the
+       raised edge, the strips, the bar and the notch from them and stop
+       the build when the bar comes within NW.f of the edge.
+     - tests/test_template.py: test_kit_values, test_missing_rule_file_stops
+       and test_garbled_rules_fail (a missing rule, a string, zero, broken
+       JSON and a file without the rule table).
 
 Review of the added rules
 -------------------------

@@ -127,3 +127,81 @@ def test_pin_polygon_on_metal2_stops():
 
     with pytest.raises(StrakelError, match="not a RECT"):
         layout.pins_to_obstructions((CASES / "lef_pin_polygon_on_metal2.lef").read_text(), "jumper_case")
+
+
+def layer_boxes(gds, layer):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    region = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(*layer))).merged()
+    unit = layout.dbu
+    return sorted(tuple(round(value * unit, 3) for value in (box.left, box.bottom, box.right, box.top))
+                  for box in (polygon.bbox() for polygon in region.each()))
+
+
+def test_raised_well_keeps_edge_strips(project_copy):
+    case_cell(project_copy, "raised_well.tcl.j2", "raised")
+    from strakel import layout
+
+    result = layout.build("raised", project_copy)
+    import klayout.db as db
+
+    gds = db.Layout()
+    gds.read(str(result["gds"]))
+    well = db.Region(gds.top_cell().begin_shapes_rec(gds.find_layer(31, 0))).merged()
+    unit = gds.dbu
+
+    def inside(x, y):
+        return well.interacting(db.Region(db.Box(round(x / unit), round(y / unit), round(x / unit) + 1, round(y / unit) + 1))).count() > 0
+
+    # strips 0.62 um wide keep the kit's edge at 1.75 um; between them the edge is at 3.39 um
+    assert inside(0.37, 1.76) and inside(1.44 - 0.38 + 0.001, 1.76)
+    assert not inside(0.39, 1.76) and not inside(0.72, 3.38)
+    assert inside(0.72, 3.40)
+    # the lower pMOS pSD band is left out, the upper one is drawn
+    psd = layer_boxes(result["gds"], (14, 0))
+    assert not any(box[1] <= 2.0 <= box[3] for box in psd)
+    assert any(box[1] <= 4.5 <= box[3] for box in psd)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("raised_well_too_high.tcl.j2", "raised nwell edge 3.395 um is outside 1.75 to 3.39 um"),
+    ("raised_well_narrow_notch.tcl.j2", "nwell notch of 0.615 um is narrower than NW.b"),
+    ("psd_band_unknown.tcl.j2", "unknown pSD band pmos_middle"),
+])
+def test_raised_well_limits_stop(project_copy, case, message):
+    case_cell(project_copy, case, "limit")
+    result = run_strakel(["build", "limit"], cwd=project_copy)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (project_copy / "build" / "gds" / "limit.gds").exists()
+
+
+def test_picture_of_built_cell(project_copy):
+    from strakel import layout, picture
+
+    case_cell(project_copy, "raised_well.tcl.j2", "raised")
+    result = layout.build("raised", project_copy)
+    output = picture.render(result["gds"], "raised", project_copy / "doc" / "raised.png")
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_picture_of_missing_gds_stops(project_copy):
+    from strakel import picture
+    from strakel.errors import StrakelError
+
+    with pytest.raises(StrakelError, match="run strakel build nocell"):
+        picture.render(project_copy / "build" / "gds" / "nocell.gds", "nocell", project_copy / "nocell.png")
+    assert not (project_copy / "nocell.png").exists()
+
+
+def test_picture_of_wrong_cell_stops(project_copy):
+    from strakel import layout, picture
+    from strakel.errors import StrakelError
+
+    case_cell(project_copy, "raised_well.tcl.j2", "raised")
+    result = layout.build("raised", project_copy)
+    with pytest.raises(StrakelError, match="has no cell other"):
+        picture.render(result["gds"], "other", project_copy / "other.png")
+    assert not (project_copy / "other.png").exists()

@@ -5,7 +5,8 @@ dor8_k2 is a footed dynamic OR of eight inputs with a strong keeper. It is the
 large precharged NOR gate and output inverter that produce the final output of
 the look-behind comparator in *CMOS Comparators for High-Speed and Low-Power
 Applications* (Section IV), redrawn for SG13G2 at 1.2 V. Each input is one
-``LT_i & EQ_i`` term, computed during precharge.
+``LT_i & EQ_i`` term, computed during precharge. Its pull-down network sits
+inside a closed p+ guard ring tied to VSS.
 
 Function
 --------
@@ -34,11 +35,17 @@ VDD        inout      supply, Metal1 rail at y = 3.78 um
 VSS        inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 =========  =========  ======================================================
 
-Every signal pin is a vertical Metal1 bar 0.26 um wide, centred on a track
-of the tech LEF's 0.48 um Metal2 pitch. The router uses a 0.42 um pitch, and
-``strakel pins dor8_k2`` finds no Metal2 access column for D0 to D7 and PCK at
-their worst placement (Z has three). This misses the plan's pin rule and is
-listed in signoff/pending.
+Every signal pin is a horizontal Metal1 bar 1.07 um long and 0.21 um high.
+The inputs lie inside the ring in two rows under the pull-down diffusion,
+D0, D2, D4 and D6 at y = 0.40 to 0.61 um and D1, D3, D5 and D7 at
+y = 0.79 to 1.00 um, with 0.19 um between the bars of a row. The last
+0.09 um of each lower bar steps up to y = 0.44 um, so that no more than 1 um
+of it runs along the wide VSS rail at less than 0.22 um (M1.e). PCK and Z lie
+in the upper row between its bands at y = 5.845 to 6.055 um. Each bar starts
+its via centres on the 0.06 um grid on which the router's 0.42 um Metal2
+tracks fall against the 0.48 um sites, so ``strakel pins dor8_k2`` counts at
+least two Metal2 access columns for every signal pin at every placement,
+unflipped and flipped in x (Z has six).
 
 Devices
 -------
@@ -46,28 +53,29 @@ Devices
 All devices are sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um. Names are
 those of the schematic.
 
-=====  ====  ===========  ===================================================
-Name   Type  W (um)       Reason
-=====  ====  ===========  ===================================================
-M0-M7  nMOS  0.80         With the foot, one input sinks twice the keeper
-                          current with ``x`` at VDD/2 at both corners. A
-                          single 0.80 um finger leaves room for the gate pads
-                          between the diffusion and the NWell.
-MF     nMOS  2.40 (3 x    Three times one input, so the series path is set
-             0.80)        by the input device. It cuts the supply path while
-                          PCK is low.
-MP     pMOS  0.80         Restores ``x`` within 125 ps of PCK falling at the
-                          slow corner.
-MK     pMOS  0.60         The strong keeper required of this cell. It is the
-                          only device that differs between dor8_k2, dor8_k1
-                          and dor8_nk.
-MIP    pMOS  1.60 (2 x    Drives Z high into 6 fF. A wider device loads
-             0.80)        ``x`` and gains little, because the fall of ``x``
-                          sets most of the delay.
-MIN    nMOS  0.60 (2 x    Pulls Z low at precharge. It only sets the
-             0.30)        precharge delay, so it is kept small to load ``x``
-                          lightly.
-=====  ====  ===========  ===================================================
+=====  ====  ============  ==================================================
+Name   Type  W (um)        Reason
+=====  ====  ============  ==================================================
+M0-M7  nMOS  1.36          The widest input whose pin stays under 3.0 fF
+                           (sg13g2_nor4_1's A pin). It sets most of the
+                           evaluate delay.
+MF     nMOS  5.46 (6 x     Four times one input, so the series path is set
+             0.91)         by the input device. Its height is the upper
+                           nMOS band less 0.33 um from the ptap strip
+                           (pSD.j with pSD.c1). It cuts the supply path
+                           while PCK is low.
+MP     pMOS  1.00          Restores ``x`` within 130 ps of PCK falling at
+                           typ.
+MK     pMOS  0.60          The strong keeper required of this cell. It is the
+                           only device that differs between dor8_k2, dor8_k1
+                           and dor8_nk.
+MIP    pMOS  3.42 (3 x     Drives Z high into 6 fF. With MIN it puts the
+             1.14)         inverter's switching point at 0.685 V, so ``x``
+                           need fall only 43 % of the swing.
+MIN    nMOS  0.50          Pulls Z low at precharge. It only sets the
+                           precharge delay, so it is kept small to load
+                           ``x`` lightly.
+=====  ====  ============  ==================================================
 
 A width given as fingers is drawn as parallel fingers in the layout and is one
 device of the total width in the schematic. LVS merges parallel devices before
@@ -76,111 +84,235 @@ it compares sizes.
 Layout
 ------
 
-The cell is 9.60 um wide (20 sites) and 7.56 um high, and its area is
-72.576 um². Every device sits in the lower row. The upper row carries only its
-VSS rail and ties.
+.. image:: dor8_k2.png
+   :alt: dor8_k2 layout, lower row with the ring at the bottom
 
-The eight inputs and the foot share one n diffusion in the lower nMOS band,
-with the foot fingers at the left end. Gates run vertically, 0.80 um wide from
-y = 0.48 um. The ``f`` contacts sit low and are joined by a Metal1 bus at
-y = 0.44 um. The ``x`` contacts sit high and are joined by a Metal1 bus at
-y = 1.00 um that runs right to the output stage. The VSS contacts of the inner
-foot fingers reach the rail through a Metal1 route above the ``f`` contacts.
-The gate pads lie in one row above the diffusion, and each input pin rises
-from its pad. The pads drift against the 0.51 um gate pitch so that every pin
-lands on a 0.48 um Metal2 track. A poly line carries PCK from the foot fingers above
-the pads to the precharge gate and to the PCK pin.
+The cell is 7.20 um wide (15 sites) and 7.56 um high, and its area is
+54.432 um². The lower row holds the eight inputs inside the guard ring. The
+upper row holds the foot, the precharge pMOS, the keeper and the output
+inverter. The picture was drawn by ``strakel picture dor8_k2`` from the GDS
+built at the commit of the figures below.
 
-The precharge pMOS and the keeper share one ``x`` drain in the lower pMOS
-band. The keeper stands on its own diffusion with contact pads 0.30 um high,
-so a keeper of 0.30 um, 0.15 um or none fits the same place with nothing else
-moved. Its width is the one variable ``keeper_width`` at the top of the
-template. The output inverter has two fingers in each band on two shared
-poly lines, and the Z pin is the wire between its drains.
+The inputs share one n diffusion of 4.38 um from x = 1.41 um, from
+y = 1.12 to 2.48 um, with ``f`` and ``x`` columns alternating between the
+eight gates (five ``f`` columns, four ``x`` columns). The ``f`` contacts sit
+low and are joined by a Metal1 bus at y = 1.19 um, the ``x`` contacts sit
+high and are joined by a bus at y = 2.25 um. The gate pads lie under the
+diffusion, one row for each row of pins.
+
+``x`` and ``f`` leave the ring side by side through the one gap in the top
+bar's Metal1, on the rightmost ``x`` and ``f`` columns (x = 5.13 and
+5.64 um). Above the bar, ``x`` changes to a poly line at x = 4.56 um that
+crosses under the VDD rail through a gap in the ntap strip and joins the
+inverter gates below the upper pMOS band. ``x`` and ``f`` also cross the rail
+in two Metal2 jumpers, to the ``x`` drain of the precharge pMOS and the keeper
+(x = 5.13 um, y = 3.12 to 4.44 um) and to the ``f`` bus of the foot
+(x = 5.64 um, y = 3.12 to 6.51 um). The jumpers are obstructions in the LEF.
+Over the inputs' pins the cell uses no Metal2, so the router's via and Metal2
+stub on every input pin is clear of them.
+
+In the upper row the three inverter fingers, the keeper and the precharge
+pMOS share one p diffusion. The diffusion steps down to 0.30 um (or the
+keeper's width, if larger) beside the keeper, so that the keeper's gate
+contact, which takes Z, fits between the taller devices. The keeper is drawn
+as a neck of its own width between these contact heads, and its width is the
+one variable ``keeper_width`` at the top of the template. Rendered with
+0.30 um, 0.15 um and no keeper, the template builds with nothing else moved
+and Magic's full DRC reports no violation. The foot's six fingers and the
+inverter nMOS share one n diffusion. The precharge gate continues as the
+fourth foot finger, and a poly strap between the bands joins the foot gates
+and carries the PCK pin's contact.
 
 Guard ring
 ----------
 
-The pull-down network is enclosed on three sides by contacted p+ tied to VSS.
-The ptap strip under the lower VSS rail is the bottom side. Two p+ bars
-0.30 um wide, each with two cuts and a Metal1 strap to the rail, form the left
-and right sides, from y = 0 to 1.42 um. The side facing the NWell is open, so
-the ring is not closed.
+The ring is contacted p+ tied to VSS on all four sides. The ptap strip under
+the lower VSS rail, contacted on the kit's 0.48 um pitch, is its bottom side.
+The side bars are 0.30 um wide at x = 0.62 and 6.28 um, each with six cuts up
+to the corner, and their Metal1 runs straight to the VSS rail. The top bar is
+0.30 um high at y = 2.83 to 3.13 um, with seven cuts on the left of the gap
+and the corner cut on the right, and its Metal1 joins the left side bar's.
+Over the gap the bar's diffusion thins to 0.25 um (y = 2.83 to 3.08 um) under
+the ``x`` poly contact, which sits one Metal1 spacing below the VDD rail.
+0.25 um is the least height whose pSD, drawn 0.03 um beyond the diffusion,
+meets the 0.31 um minimum pSD width (pSD.a). Every wire inside the ring is on
+Metal1 or poly.
 
-A top bar does not fit under a pull-down network that can be wired in Metal1.
-The bar must keep 0.24 um from the NWell (NW.f), and its pSD, which Magic
-draws 0.03 um beyond the diffusion, must be 0.31 um wide (pSD.a) and 0.31 um
-from the pMOS band's pSD at y = 1.76 um (pSD.b). Its diffusion can therefore
-occupy y = 1.17 to 1.42 um at most, which is too narrow for a cut. The nFET gates
-must then end at y = 0.84 um (pSD.j) and the n diffusion at y = 0.96 um
-(Act.b). Along the strip the ``x`` and ``f`` contacts alternate, so one of the
-two nets needs a Metal1 bus below the other's contacts. That bus lies at
-y = 0.44 um or higher, 0.22 um from the VSS rail (M1.e), which puts the
-contacts above it at y = 0.78 um and their diffusion up to y = 1.01 um, above
-the 0.96 um limit. A poly jumper cannot replace the bus, because a poly
-contact needs 0.14 um from diffusion (Cnt.e). Splitting the inputs between
-the two nMOS bands does not help, because poly cannot cross the ntap strip
-and Metal1 cannot cross the VDD rail. A closed ring would need Metal2 over
-the network, which the library keeps out of its cells.
+Over the ring, and only there, the NWell's lower edge is raised to
+y = 3.39 um, which is 0.24 um under the ntap strip (NW.e) and 0.26 um above
+the top bar. At the cell's left and right edges the NWell keeps the
+template's edge at y = 1.75 um over strips 0.62 um wide (0.38 um inside the
+cell and 0.24 um beyond it, NW.a), so an abutting cell in either flip meets
+the kit's NWell. The ring's side bars keep 0.24 um from these strips (NW.f).
+The lower row carries no pMOS, so strakel build leaves the template's lower
+pMOS pSD band out of this cell. The nFET gates of the inputs end 0.35 um
+below the top bar, more than the 0.33 um of pSD.j with pSD.c1.
+
+The ntap strip keeps its cuts on the 0.48 um pitch and drops one, at
+x = 4.56 um, for the ``x`` poly line. It carries 14 cuts in the 7.20 um cell.
+
+Figures
+-------
+
+=========================  ============  ==========================================================================================
+Figure                     Value         Run
+=========================  ============  ==========================================================================================
+dor8_k2.area_um2           54.432 um2    ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 0fee2b7
+dor8_k2.wiring_fF          9.011 fF      the same run
+=========================  ============  ==========================================================================================
+
+In that run every dor8_k2 item of drc, abutment, lvs, pex, lef and original
+passed. The wiring on ``x`` is 2.6 fF, of which 1.2 fF couples to ``f``.
 
 Characteristics
 ---------------
 
-The figures below are from the extracted netlist with 100 ps input ramps
-(0 to 100 %), 6 fF on Z and delays taken at VDD/2. The typ corner is tt,
-1.20 V, 25 °C and the slow corner is ss, 1.08 V, 125 °C.
+The figures below were measured with benches/dor8_k2_check.sp on the netlist
+written by ``signoff extract signoff/strakel.toml dor8_k2`` on commit
+0fee2b7, run with ``ngspice -b`` in one thread from build/bench/dor8_k2_typ
+and, with the three corner lines of the deck set to mos_ss, 1.08 V and
+125 °C, from build/bench/dor8_k2_slow. Every input is a linear ramp of
+96.6 ps from 20 to 80 % (161 ps from 0 to 100 %), the kit Liberty's slew
+index, Z carries 6 fF, delays are taken from the input at VDD/2 to the output
+at VDD/2, and slews are 20 to 80 % times.
 
 ==============================================================  ======  ======
 Figure                                                          typ     slow
 ==============================================================  ======  ======
-PCK rising to ``x`` falling, D0 high (ps)                       68      102
-PCK rising to Z rising, D0 high (ps)                            120     191
-D1 rising to Z rising, PCK high (ps)                            116     179
-PCK falling to ``x`` rising (ps)                                88      124
-PCK falling to Z falling (ps)                                   154     234
-Highest Z over 2.4 ns of evaluation, all D low (mV)             0.8     0.2
-Lowest ``x`` over 2.4 ns of evaluation, all D low (V)           1.197   1.074
-``x`` with Z held low, PCK and D0 high (V)                      0.177   0.161
-One input path with ``x`` at VDD/2 (uA)                         225     123
-Keeper with ``x`` at VDD/2 (uA)                                 105     61
-Supply current in precharge, D0 high, DC (nA)                   0.15    0.98
-Supply current 1.5 to 2.05 ns into precharge, D0 high (uA)      0.16    0.19
+PCK rising to ``x`` falling, D0 high (ps)                       61.6    88.5
+PCK rising to Z rising, D0 high (ps)                            90.9    136.6
+D1 rising to Z rising, PCK high (ps)                            98.0    133.2
+Z rising slew (ps)                                              20.1    31.2
+PCK falling to ``x`` rising (ps)                                126.7   176.4
+PCK falling to Z falling (ps)                                   214.1   320.4
+Z falling slew (ps)                                             60.4    98.8
+D1 pin, charge over the swing while ``x`` falls (fF)            2.99    2.88
+PCK pin, charge over the rising swing (fF)                      11.3    10.8
+Highest Z over 2.2 ns of evaluation, all D low (mV)             0.006   0.08
+Lowest ``x`` over 2.2 ns of evaluation, all D low (V)           1.200   1.079
+``x`` with Z held low, PCK and D0 high (V)                      0.085   0.075
 ==============================================================  ======  ======
 
-The evaluate delay misses the 70 ps target of the plan. With 20 ps ramps
-the same netlist gives 101 ps typ from PCK to Z, so most of the delay is the
-cell's own and not the input ramp.
+Both evaluate delays meet the cell's 100 ps limit at typ, PCK to Z by 9.1 ps
+and D to Z by 2.0 ps. The D pin meets its 3.0 fF limit by 0.013 fF. An
+uncommitted build of this drawing with 1.38 um inputs and three contacts in
+each input column read 3.03 fF and 98.7 ps in the same bench, so the inputs
+were cut to 1.36 um. In the same change each column lost its third contact,
+which shortened the parallel Metal1 of ``x`` and ``f``, and D to Z came out
+0.7 ps shorter.
 
-With an input high during precharge, ``f`` charges through that input towards
-VDD less a threshold (0.77 V typ and 0.66 V slow, 2 ns after PCK falls). The
-supply current therefore decays from a few microamperes shortly after PCK
-falls to the figure in the table, and reaches the DC leakage only later. A
-supply current measurement must start late enough in the precharge phase.
+Energy
+------
 
-The layout figures were made by ``signoff run signoff/strakel.toml --only
-drc,abutment,lvs,pex,lef,original`` on commit 7346ab5, in which every
-dor8_k2 item passed. The characteristics were made on the same commit by
-``signoff extract signoff/strakel.toml dor8_k2`` followed by
-``ngspice -b`` on benches/dor8_k2_check.sp, run from build/dor8_k2_check/typ
-and, with the three corner lines of the deck set to mos_ss, 1.08 V and
-125 °C, from build/dor8_k2_check/slow. The currents at ``x`` = VDD/2 come from
-the device pair in the same deck at the drawn sizes. The 20 ps figure comes
-from the same deck with ``edge = 20p``.
+The energy of a cycle is VDD times the charge drawn from the supply over
+3 ns, from 50 ps before PCK rises with D0 high to 1.45 ns into the precharge
+that follows. It includes the load's charge (6 fF x VDD², 8.6 fJ typ) and
+the charging of ``f`` through D0 during precharge. The PCK pin's charge is
+drawn from the clock driver and is listed apart.
 
-PCK rising to Z rising was compared once with a hand estimate. ``x`` carries
-about 12 fF (eight input drains, the precharge and keeper drains, the
-inverter's 2.2 um of gate and 7.1 fF of extracted wiring shared with Z). With
-one input path sinking 225 uA against the keeper's 105 uA at ``x`` = VDD/2,
-``x`` falls to VDD/2 in about 12 fF x 0.6 V / 120 uA = 60 ps, and the
-inverter's 1.6 um pMOS adds about 45 ps into 6 fF (scaled from sg13g2_inv_1
-in the kit's typ Liberty), so about 105 ps in all against the simulated
-120 ps.
+=======================================================  ======  ======
+Figure                                                   typ     slow
+=======================================================  ======  ======
+Supply energy, evaluate with D0 high and precharge (fJ)  57.3    46.4
+Clock energy, PCK charge x VDD (fJ)                      16.3    12.6
+Supply energy, 2.5 ns of evaluate with all D low (fJ)    -0.8    -0.6
+=======================================================  ======  ======
 
-The two currents at ``x`` = VDD/2 were measured a second time with a DC
-operating point of the same device paths at typ (keeper 0.60 um, input
-0.80 um in series with the 2.40 um foot), which gave 105.1 and 225.5 uA,
-equal to the transient figures above. The level of ``x`` with Z held low
-was found again with a DC operating point of the keeper, the precharge pMOS
-(off), one input and the foot, without the extracted wiring: 0.172 V typ and
-0.156 V slow, against 0.177 V and 0.161 V from the bench. The supply current
-in precharge has not yet been compared with a second method.
+With every input low, ``x`` does not discharge. The negative figure is the
+charge that PCK rising returns to the supply through the precharge pMOS's
+gate overlap, which the next precharge draws again.
+
+With an input high during precharge, ``f`` charges through that input
+towards VDD less a threshold, so the supply current decays slowly after PCK
+falls. It reaches the 1 uA of the plan's contention limit well within the
+first nanosecond at both corners.
+
+================================================  ======  ======
+Supply current in precharge, D0 high              typ     slow
+================================================  ======  ======
+1 ns after PCK falls (nA)                         689     890
+3 ns after PCK falls (nA)                         152     189
+9 ns after PCK falls (nA)                         44      55
+``f`` 1 ns after PCK falls (V)                    0.737   0.629
+``f`` 9 ns after PCK falls (V)                    0.821   0.730
+================================================  ======  ======
+
+Comparison with a static OR8
+----------------------------
+
+The static OR8 of the kit is two sg13g2_nor4_1 into one sg13g2_nand2_1, of
+29.0 um² (2 x 10.886 + 7.258 um²). Its delay from the kit's typ and slow
+Liberty was read by hand at 0.0966 ns input slew: sg13g2_nor4_1 falling into
+the sg13g2_nand2_1 input pin, then sg13g2_nand2_1 rising into 6 fF from the
+nor4_1's output slew, each linearly interpolated in slew and load. The
+switching input and nand2_1 pin give 99.8 to 120.6 ps typ and 142.5 to
+169.9 ps slow. benches/or8_static.sp runs the kit's own netlists of the same
+three cells with dor8_k2's input ramp and load, and D0 switching (the slowest
+nor4_1 input, A, into nand2_1's A), run from build/bench/or8_typ and
+build/bench/or8_slow in the same way.
+
+=======================================  ===========  ===========  ===========  ===========
+Figure                                   dor8_k2 typ  OR8 typ      dor8_k2 slow OR8 slow
+=======================================  ===========  ===========  ===========  ===========
+Area (um²)                               54.432       29.0
+Input to Z rising (ps)                   98.0         112.6        133.2        157.1
+PCK to Z rising (ps)                     90.9                      136.6
+Input to Z falling (ps)                                255.5                     393.4
+Input pin, charge over the swing (fF)    2.99         3.56         2.88         3.35
+Energy per toggle (fJ)                                 15.8                      12.8
+Energy per rise and fall (fJ)            73.6         31.5         59.0         25.5
+=======================================  ===========  ===========  ===========  ===========
+
+dor8_k2's figure per rise and fall is the supply energy of one evaluate and
+precharge cycle plus the clock energy. The static figures are VDD times the
+supply charge over 2 ns after each input edge, load included.
+
+dor8_k2 rises 14.6 ps sooner than the static OR8 in the same bench at typ
+(13 %) and 23.9 ps sooner at slow, and 1.8 ps sooner than the fastest
+switching input of the Liberty reading at typ. It takes 1.88 times the area
+and 2.3 times the energy per rise and fall. Its falling edge belongs to the
+precharge, which the clocking puts in the other half of the period.
+
+The kit netlists through the bench land within 3.3 % of the Liberty reading
+for the same input and pin (112.6 against 115.3 ps typ, 157.1 against
+162.5 ps slow), so the bench's edges, thresholds and sense are the Liberty's.
+The bench reads sg13g2_nor4_1's A pin at 3.56 fF against 2.99 fF in its
+Liberty, because the charge over the full swing includes the Miller charge of
+the switching output. dor8_k2's D pin is measured the same way.
+
+Hand estimate
+-------------
+
+D1 rising to Z rising was compared once with a hand estimate. ``x`` carries
+about 15 fF (3.9 um of inverter gate at the 1.54 fF/um of sg13g2_inv_1's
+input, about 4 fF of input drains, 1.5 fF of precharge and keeper drains and
+2.6 fF of extracted wiring). One 1.36 um input in series with the 5.46 um
+foot drives like a 1.09 um nMOS, and the keeper takes back about a quarter of
+that, which leaves about 1.1 times sg13g2_inv_1's 0.74 um nMOS. In the kit's
+typ Liberty sg13g2_inv_1 falls in 84 ps into 15/1.1 = 13.6 fF at 96.6 ps
+input slew, with a 61 ps fall slew. The inverter switches at 0.685 V (a DC
+sweep of MIP and MIN), 0.085 V above VDD/2, which ``x`` reaches about 7 ps
+before VDD/2. The inverter's 3.42 um pMOS is 3.05 times sg13g2_inv_1's, so
+its 7.8 fF of load (6 fF, 0.9 fF of Z wiring and the keeper's gate) acts like
+2.6 fF on sg13g2_inv_1, which rises in 37 ps from a 61 ps edge. The sum,
+about 113 ps, lies 15 % above the simulated 98.0 ps.
+
+Misses
+------
+
+The plan's target for the evaluate is 70 ps at typ. dor8_k2 takes 90.9 ps
+from PCK and 98.0 ps from D, so the target is missed by 21 and 28 ps. The
+input width, which sets most of the delay, is held by the D pin's 3.0 fF and
+by the ring's height: the pins need two rows under the diffusion, and the
+nFET gates must stay 0.33 um under the top bar.
+
+The area is 54.432 um² against the limit of 50 um² for this step. Eight
+contacted inputs in one strip take 4.38 um, and the ring with its edge strips
+adds 2.26 um, so 6.64 um is the least width, and 6.72 um (14 sites,
+50.80 um²) the least on the site grid. At 6.72 um the two rows of input bars
+would have 4.56 um of Metal1 between the side bars, and bars that give two
+access columns at every placement need 1.07 um each with 0.19 um between
+them. The gate contacts of the inputs, which sit on a 0.51 um pitch against
+the bars' 1.26 um, then cannot all reach their bars without a poly pad
+coming within 0.18 um of a neighbouring gate, so the cell was drawn at
+7.20 um.

@@ -9,7 +9,7 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 | Cell | Function | State |
 |---|---|---|
 | lbbit_1 | look-behind bit slice: G = !A & B & EQI, EQO = EQI & (A ~^ B) | drawn, signoff drawn checks and logic on its Verilog body |
-| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um) | drawn, signoff drawn checks and logic on its Verilog body |
+| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um), pull-down network inside a closed p+ ring | drawn in both rows, signoff drawn checks and logic on its Verilog body |
 | dor8_k1, dor8_nk, dor4_k2 | dynamic OR8 with a weak keeper and with none, dynamic OR4 | not drawn |
 | pgbit_1 | pass-gate ripple slice | not drawn |
 | ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn, signoff drawn checks and logic on its Verilog body |
@@ -43,9 +43,10 @@ make lef      # copy the rebuilt LEF views into lef/ for a commit
 
 | Command | Does | Writes |
 |---|---|---|
-| `strakel template` | reads the kit's LEF (rails, site, routing layer widths and spacings, Via1 landings), its GDS (NWell and pSD edges, which the LEF lacks) and the flow's make_tracks.tcl (the router's track pitches) | tech/template.toml |
+| `strakel template` | reads the kit's LEF (rails, site, routing layer widths and spacings, Via1 landings), its GDS (NWell and pSD edges, which the LEF lacks), the rule values of its KLayout deck that the ring and well edges need (sg13g2_tech_default.json) and the flow's make_tracks.tcl (the router's track pitches) | tech/template.toml |
 | `strakel build CELL...` or `all` | renders cells/CELL/CELL.tcl.j2, runs `magic -dnull -noconsole`, adds the pSD bands, netlists cells/CELL/CELL.sch | build/gds/CELL.gds, build/lef/CELL.lef, build/lef/DoubleSite.lef, build/schematic/CELL.spice |
 | `strakel check all` or `CELL...` | runs `signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit status through | nothing of its own |
+| `strakel picture all` or `CELL...` | draws build/gds/CELL.gds with KLayout and the kit's layer properties | doc/cells/CELL.png |
 | `strakel pins all` or `CELL...` | counts, for each signal pin of lef/CELL.lef, the Metal2 access columns at its worst placement (every offset of the 0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and flipped in x); exits non-zero when a pin has fewer than two | nothing |
 | `strakel sim cmp8 --a BITS --b BITS` | compiles the Verilog bodies and blocks/cmp8/cmp8.v in Icarus, runs one precharge and evaluate cycle, and prints the LT, Equal and EQ rows of Table I from bit 8 to bit 1, read from the named wires, with cmp8's lt and eq | build/sim/cmp8/ |
 
