@@ -1,11 +1,14 @@
-lbbit_1 function and delay check on the extracted netlist, typ corner
-* run from a folder two levels below the project root (for example build/check)
-* that holds a copy of the kit's .spiceinit, with PDK=ihp-sg13g2 set
+lbbit_1 function and delay check on the extracted netlist
+* typ corner, the slow run sets mos_ss, supply=1.08 and .temp 125 on the three corner lines
+* run from build/bench/CORNER beside a copy of the kit's .spiceinit, with PDK=ihp-sg13g2
 
 .lib cornerMOSlv.lib mos_tt
-.include ../../build/extracted/lbbit_1.spice
+.param supply=1.2
 .temp 25
-.param supply=1.2 ramp={96.6p/0.6} load=6f
+
+.include ../../extracted/lbbit_1.spice
+
+.param ramp={96.6p/0.6} load=6f
 
 vdd vdd 0 {supply}
 vhi hi 0 {supply}
@@ -38,6 +41,7 @@ cqg qg 0 {load}
 
 .control
 run
+let half = 0.5 * v(vdd)[0]
 let errors = 0
 let code = 0
 while code < 8
@@ -49,23 +53,23 @@ while code < 8
   let qwant = ein * (1 - ain - bin + 2 * ain * bin)
   meas tran gout find v(g) at=$&when
   meas tran qout find v(eqo) at=$&when
-  let gbit = gout gt 0.6
-  let qbit = qout gt 0.6
+  let gbit = gout gt half
+  let qbit = qout gt half
   echo "A B EQI = $&ain $&bin $&ein  G = $&gbit (want $&gwant)  EQO = $&qbit (want $&qwant)"
   let errors = errors + (gbit ne gwant) + (qbit ne qwant)
   let code = code + 1
 end
 echo "function mismatches: $&errors"
 
-meas tran a_eql_fall trig v(t) val=0.6 rise=1 targ v(xa.eql) val=0.6 fall=1
-meas tran a_eql_rise trig v(t) val=0.6 fall=1 targ v(xa.eql) val=0.6 rise=1
-meas tran b_eql_fall trig v(t) val=0.6 rise=1 targ v(xb.eql) val=0.6 fall=1
-meas tran b_eql_rise trig v(t) val=0.6 fall=1 targ v(xb.eql) val=0.6 rise=1
-meas tran eqi_eqo_rise trig v(t) val=0.6 rise=1 targ v(qe) val=0.6 rise=1
-meas tran eqi_eqo_fall trig v(t) val=0.6 fall=1 targ v(qe) val=0.6 fall=1
-meas tran eqi_g_rise trig v(t) val=0.6 rise=1 targ v(gg) val=0.6 rise=1
-meas tran eqi_g_fall trig v(t) val=0.6 fall=1 targ v(gg) val=0.6 fall=1
-meas tran b_g_rise trig v(t) val=0.6 rise=1 targ v(gb) val=0.6 rise=1
-meas tran b_g_fall trig v(t) val=0.6 fall=1 targ v(gb) val=0.6 fall=1
+meas tran a_eql_fall trig v(t) val=$&half rise=1 targ v(xa.eql) val=$&half fall=1
+meas tran a_eql_rise trig v(t) val=$&half fall=1 targ v(xa.eql) val=$&half rise=1
+meas tran b_eql_fall trig v(t) val=$&half rise=1 targ v(xb.eql) val=$&half fall=1
+meas tran b_eql_rise trig v(t) val=$&half fall=1 targ v(xb.eql) val=$&half rise=1
+meas tran eqi_eqo_rise trig v(t) val=$&half rise=1 targ v(qe) val=$&half rise=1
+meas tran eqi_eqo_fall trig v(t) val=$&half fall=1 targ v(qe) val=$&half fall=1
+meas tran eqi_g_rise trig v(t) val=$&half rise=1 targ v(gg) val=$&half rise=1
+meas tran eqi_g_fall trig v(t) val=$&half fall=1 targ v(gg) val=$&half fall=1
+meas tran b_g_rise trig v(t) val=$&half rise=1 targ v(gb) val=$&half rise=1
+meas tran b_g_fall trig v(t) val=$&half fall=1 targ v(gb) val=$&half fall=1
 .endc
 .end
