@@ -42,12 +42,31 @@ VDD    supply     Metal1 rail at y = 3.78 um
 VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 =====  =========  ==================================================
 
-The signal pins are on Metal1. A, B and G are in the lower row, EQI and EQO
-in the upper row. They were placed for the tech LEF's 0.48 um Metal2 pitch.
-Against the router's 0.42 um pitch, ``strakel pins lbbit_1`` finds at least
-two Metal2 access columns at every placement only for B. A, EQO and EQI keep
-one and G none at their worst placement. This misses the plan's pin rule and
-is listed in signoff/pending.
+The signal pins are horizontal Metal1 bars, A, B and G in the lower row and
+EQI and EQO in the upper row. G and EQO are joined to the vertical strip
+between the output inverter's drain contacts. The table gives each bar, the
+first and last track positions on it (x on the 0.06 um grid) at which a Via1
+keeps the Metal1 spacing to other Metal1 and the Metal2 spacing to the cell's
+Metal2, and the least number of access columns that ``strakel pins lbbit_1`` counts over the seven offsets of the
+router's 0.42 um Metal2 tracks against the 0.48 um site grid, unflipped and
+flipped in x.
+
+=====  ==============  ==============  ==================  ===============
+Pin    Bar x (um)      Bar y (um)      Via1 centres x      Least columns
+=====  ==============  ==============  ==================  ===============
+A      1.775 to 2.700  1.980 to 2.205  1.80 to 2.64        2
+B      0.985 to 4.965  1.575 to 1.785  1.14 to 4.14        5
+G      5.160 to 6.110  1.190 to 1.400  5.16 to 6.06        2
+EQO    0.130 to 1.060  5.775 to 5.985  0.18 to 1.02        2
+EQI    1.800 to 5.325  5.775 to 5.985  1.80 to 4.86        2
+=====  ==============  ==============  ==================  ===============
+
+The Via1 centres of B and EQI leave out the tracks near the Metal2 strips
+listed under Layout. A span of at least 0.78 um clear of them holds two
+tracks of every offset, which is what A, G, EQO and the left end of EQI
+provide. Every column counted also has a Metal2 path clear of the cell's own
+Metal2 to the top or bottom cell edge, so every pin meets the plan's pin
+rule. The bars end 0.13 um inside the cell sides, as the kit's pins do.
 
 Devices
 -------
@@ -108,32 +127,54 @@ between its n and p contacts. The an, eqn and eql gate inputs are reached from
 both diffusions through one poly line each, with a contact above and below the
 pin lane.
 
-=============================  =============  ================================================
-Figure                         Value          Run
-=============================  =============  ================================================
-lbbit_1.area_um2               47.174 um2     ``signoff run signoff/strakel.toml`` on commit 7346ab5
-lbbit_1.wiring_fF              9.31 fF        the same run
-=============================  =============  ================================================
+The four Metal2 strips are 0.20 um wide and belong to no pin, so the LEF lists
+them as Metal2 obstructions. The router cannot use Metal2 over them, and its
+Metal2 wires must keep 0.21 um from them.
+
+=====  ==============  ==============
+Net    x (um)          y (um)
+=====  ==============  ==============
+lt     2.95 to 3.15    1.13 to 6.43
+gt     4.48 to 4.68    0.78 to 5.63
+gn     5.20 to 5.40    1.93 to 6.78
+eql    3.82 to 4.02    4.96 to 6.78
+=====  ==============  ==============
+
+=================  ==========  ==============================================================================
+Figure             Value       Run
+=================  ==========  ==============================================================================
+lbbit_1.area_um2   47.174 um2  ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original``
+                               on commit 0c7779f
+lbbit_1.wiring_fF  9.53 fF     the same run
+=================  ==========  ==============================================================================
+
+The longer pin bars raised the wiring capacitance from 9.31 fF (the same run on
+commit c988baa) to 9.53 fF.
 
 Timing
 ------
 
 Delays were measured with benches/lbbit_1_check.sp on the netlist written by
-``signoff extract signoff/strakel.toml lbbit_1`` on commit 881bb6d, at typ
-(tt, 1.20 V, 25 C). Every input is a linear ramp of 96.6 ps from 20 to 80 %
-(the kit Liberty's slew index), and
-G and EQO each carry 6 fF. Delays are taken at 50 %. The same run applies all
-eight codes of A, B and EQI and finds G and EQO correct for each.
+``signoff extract signoff/strakel.toml lbbit_1`` on commit 0c7779f, at typ
+(tt, 1.20 V, 25 C) from build/bench/typ and at slow (ss, 1.08 V, 125 C) from
+build/bench/slow, with the bench's three corner lines set to mos_ss, 1.08 and
+125. Every input is a linear ramp of 96.6 ps from 20 to 80 % (the kit
+Liberty's slew index), and G and EQO each carry 6 fF. Delays are taken at half
+the supply. Each run applies all eight codes of A, B and EQI and finds G and
+EQO correct for each.
 
-===========================  ==============  ==============  ================
-Arc                          Output rise     Output fall     Side inputs
-===========================  ==============  ==============  ================
-A to eql                     128 ps          140 ps          B = 0, EQI = 1
-B to eql                     145 ps          172 ps          A = 0, EQI = 1
-EQI to EQO                   109 ps          92 ps           A = B = 0
-EQI to G                     112 ps          95 ps           A = 0, B = 1
-B to G                       231 ps          169 ps          A = 0, EQI = 1
-===========================  ==============  ==============  ================
+===========  ========  ========  =========  =========  ================
+Arc          typ rise  typ fall  slow rise  slow fall  Side inputs
+===========  ========  ========  =========  =========  ================
+A to eql     128 ps    140 ps    187 ps     208 ps     B = 0, EQI = 1
+B to eql     145 ps    172 ps    215 ps     257 ps     A = 0, EQI = 1
+EQI to EQO   110 ps    93 ps     158 ps     132 ps     A = B = 0
+EQI to G     113 ps    95 ps     161 ps     135 ps     A = 0, B = 1
+B to G       232 ps    169 ps    356 ps     256 ps     A = 0, EQI = 1
+===========  ========  ========  =========  =========  ================
+
+Rise and fall name the edge of the output (eql, EQO or G). The redrawn pins
+moved the typ delays by at most 1.3 ps from the netlist of commit c988baa.
 
 The targets for this slice were about 80 ps from A or B to eql, 50 ps from EQI
 to EQO and 70 ps to G. All three are missed. Note that a kit sg13g2_inv_1
@@ -146,4 +187,4 @@ Liberty. sg13g2_inv_1 (0.74 and 1.12 um) takes 59 ps rising and 57 ps falling
 into 6 fF at 96.6 ps input slew. The EQO path is a NAND2 rising into about
 4.5 fF (the EQO inverter's gates, its own drains and wiring) followed by an
 inverter falling into 6 fF with a narrower nMOS (0.60 um), which gives about
-50 ps plus 65 ps, or 115 ps. The simulated 92 ps lies within 25 % of that.
+50 ps plus 65 ps, or 115 ps. The simulated 93 ps lies within 25 % of that.
