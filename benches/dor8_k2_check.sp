@@ -43,6 +43,9 @@ x2 vfight 0 0 0 0 0 0 0 vfight zero vfight 0 dor8_k2
 * supply charge of a 3 ns cycle, evaluate with D0 high and the precharge after it, load included
 .meas tran cycle_charge integ i(vdd) from=0.95n to=3.95n
 
+* supply charge of 2.5 ns of evaluate with every input low, PCK rising included
+.meas tran idle_charge integ i(vdd) from=12.45n to=14.95n
+
 * precharge with D0 high: x charges the foot node through D0, so the supply current decays slowly
 .meas tran supply_1ns avg i(vdd) from=3.4n to=3.6n
 .meas tran supply_3ns avg i(vdd) from=5.4n to=5.6n
