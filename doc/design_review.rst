@@ -440,13 +440,14 @@ specification's and is not changed here.
        while OpenROAD's pin_access finds at least three access points for
        every one of them at all fourteen placements. Kit pins of 0.23 to
        0.33 um are reached off the track grid.
-     - None in this step. The rule is the plan's and issue 6 asks for it, so
-       the new cells meet it, and lbbit_1 and dor8_k2, which miss it, are
-       listed. Whether the plan should ask for the router's own access check
-       instead is left to a change of the plan.
+     - None to the rule. The rule is the plan's, so the cells meet it. In
+       step 3 lbbit_1's pins were redrawn and dor8_k2's inputs became
+       1.07 um bars, and every signal pin of the four drawn cells now has
+       two columns at every offset. Whether the plan should ask for the
+       router's own access check instead is left to a change of the plan.
      - tests/test_pins.py prints the kit cells' figures beside the
-       committed cells' on every run; pending rows plan:lbbit_1:pin_access
-       and plan:dor8_k2:pin_access.
+       committed cells' on every run and fails on a committed cell whose
+       pin misses the rule without a pending row; no such row is left.
    * - P2
      - The measurement asked for the whole Via1 landing inside one pin
        rectangle.
