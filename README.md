@@ -85,13 +85,13 @@ A missing tool, kit file or cell stops a command with a one-line message and a n
 
 `.ci/run` installs what it needs, runs `make test` and prints the wall time of each step at its end. It must finish within 60 minutes on two cores with 10 minutes to spare.
 
-Last measured run: a clean clone of commit 0969075 with a copy of shared/ beside it, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, two cores. pytest ran 96 tests, among them the exhaustive cmp8 run in Icarus (65,536 pairs, 0 mismatches), and signoff ended `SIGNOFF OPEN` with every failing item listed in signoff/pending.
+Last measured run: a clean clone of commit 5785b59 with a copy of shared/ beside it, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, two cores. pytest ran 113 tests, among them the exhaustive cmp8 run in Icarus (65,536 pairs, 0 mismatches), and signoff ended `SIGNOFF OPEN` with every failing item listed in signoff/pending.
 
 | Step | Wall time (s) |
 |---|---|
-| install (apt check, venv, pip) | 25 |
-| strakel template | 0 |
-| strakel build all | 5 |
-| pytest | 16 |
-| signoff run, whole, with three planted faults | 132 |
-| total | 178 |
+| install (apt check, venv, pip) | 23 |
+| strakel template | 1 |
+| strakel build all | 4 |
+| pytest | 21 |
+| signoff run, whole, with three planted faults | 134 |
+| total | 183 |
