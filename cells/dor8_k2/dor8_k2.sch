@@ -70,19 +70,19 @@ N 2360 100 2450 100 {lab=VDD}
 N 2450 0 2450 100 {lab=VDD}
 N 2360 290 2450 290 {lab=VSS}
 N 2450 290 2450 580 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 290 0 0 {name=M0 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 290 0 0 {name=M1 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 290 0 0 {name=M2 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 290 0 0 {name=M3 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 290 0 0 {name=M4 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 290 0 0 {name=M5 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1840 290 0 0 {name=M6 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2060 290 0 0 {name=M7 l=0.13u w=1.36u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 290 0 0 {name=M0 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 290 0 0 {name=M1 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 290 0 0 {name=M2 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 290 0 0 {name=M3 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 290 0 0 {name=M4 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 290 0 0 {name=M5 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 290 0 0 {name=M6 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 290 0 0 {name=M7 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 470 0 0 {name=MF l=0.13u w=5.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MK l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 100 0 0 {name=MIP l=0.13u w=3.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2340 290 0 0 {name=MIN l=0.13u w=0.50u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 290 0 0 {name=MIN l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} 500 290 0 0 {name=p1 lab=D0}
 C {ipin.sym} 720 290 0 0 {name=p2 lab=D1}
 C {ipin.sym} 940 290 0 0 {name=p3 lab=D2}
