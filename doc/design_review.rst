@@ -232,7 +232,7 @@ Findings of the layout work
        the inputs to the upper row, and ``x`` and ``f`` cross the VDD rail
        in poly and Metal2 jumpers outside the ring.
      - signoff drc, abutment, lvs, pex, lef and original on dor8_k2, all
-       passing at commit 0fee2b7. The pending row plan:dor8_k2:guard_ring
+       passing at commit d59a812. The pending row plan:dor8_k2:guard_ring
        is closed.
 
 Guard ring in dynamic cells
@@ -264,7 +264,7 @@ restated here in the project's terms with what now covers each.
        rises at most to 3.39 um (NW.e). ``x``, ``f`` and PCK leave the ring
        in Metal1 through one gap in the bar's Metal1, and every bar contact
        reaches VSS in Metal1.
-     - dor8_k2 at commit 0fee2b7: every pMOS in the upper row, the edge at
+     - dor8_k2 at commit d59a812: every pMOS in the upper row, the edge at
        3.39 um, ``x`` and ``f`` through one gap, signoff drc, lvs and
        abutment passing.
    * - G2
@@ -303,6 +303,75 @@ restated here in the project's terms with what now covers each.
      - tests/test_template.py: test_kit_values, test_missing_rule_file_stops
        and test_garbled_rules_fail (a missing rule, a string, zero, broken
        JSON and a file without the rule table).
+
+Review of the redrawn dor8_k2
+-----------------------------
+
+One reviewer who had no part in the redraw was given issue 7, the plan and
+the built cell. It read the ring, the NWell and the ntap cuts from the GDS,
+ran the kit's KLayout DRC on the cell beside 13 kit cells and itself in all
+four orientations (clean), routed 14 dor8_k2 among 126 kit cells with
+OpenROAD at 70 % utilisation (0 violations, 3 to 5 access points per input
+pin), rendered the template with keeper widths 0.30, 0.15 and 0 um (clean,
+nothing else moved), reran the bench at typ and ran pdngen on 33 placed
+cells. Its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 26 28 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G5
+     - Metal2 across a cell's VDD rail can be shorted by the power grid.
+     - high
+     - The platform's pdn.tcl joins the Metal1 rails to TopMetal1 stripes
+       every 75.6 um with via stacks whose Metal2 covers the rail for
+       1.84 um. With 33 dor8_k2 placed in rows shifted by 1.92 um, the VDD
+       stack's Metal2 (x = 67.76 to 69.60 um) overlapped one cell's ``f``
+       jumper and another's ``x`` jumper. pdngen gave no warning and
+       detailed_route reported no violation at the cell. lbbit_1's strips
+       and ckpd_4's PCK jumper cross the rail the same way.
+     - None in the cells in step 3. A poly crossing for ``f`` adds some
+       tens of ohms to the evaluate path, whose margin at typ is 1.6 ps.
+       cmp16's flow must keep the stacks off the three cells, or the cells
+       must cross in poly.
+     - Pending row plan:block:rail_metal2, step 5. Not yet run.
+   * - G6
+     - The lower input bars gave fewer on-track access points than
+       ``strakel pins`` counted.
+     - medium
+     - D0, D2, D4 and D6 ran 0.18 um from the wide VSS rail for 0.98 um and
+       stepped up for their last 0.09 um. A via landing at the step makes a
+       1.07 um run at 0.18 um, which M1.e forbids, so at track offsets of
+       0.12 and 0.18 um only one on-track column was usable, and OpenROAD
+       found one on-track and two half-track points. ``strakel pins`` does
+       not model the wide-metal spacing of M1.e.
+     - The lower row of bars moved to 0.22 um from the rail, so every
+       landing on a bar is legal, and the inputs lost 0.04 um of height.
+       The measurement is unchanged.
+     - dor8_k2 at commit d59a812, ``strakel pins dor8_k2`` (two columns or
+       more for every pin), signoff drc.
+   * - G7
+     - The D pin capacitance was measured on D1 only.
+     - medium
+     - The bench's own definition applied to every input gave 3.079 fF on D4
+       and 2.941 to 3.079 fF over the eight, with 1.36 um inputs, against
+       2.99 fF on D1.
+     - The bench raises every input alone in its own copy of the cell and
+       the datasheet gives the largest. The inputs went to 1.30 um, and the
+       largest pin reads 2.93 fF.
+     - benches/dor8_k2_check.sp (d0_charge to d7_charge) at commit d59a812.
+   * - G8
+     - The cycle energy window ended while ``f`` was still charging.
+     - low
+     - 1.66 fC more flowed from 3.95 to 12.5 ns, 3.5 % of the cycle figure.
+     - The bench measures that charge apart and the datasheet lists it.
+     - benches/dor8_k2_check.sp (settle_charge).
 
 Review of the added rules
 -------------------------

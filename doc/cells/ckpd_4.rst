@@ -98,7 +98,11 @@ the CK pin separates them, so the nMOS drain runs in Metal1 above its band,
 around the right end of the CK pin and back to the pMOS drain. A Metal2
 jumper 1.58 um long on the pMOS drain column joins the two rows across the
 VDD rail. strakel build moves every pin shape on Via1 and above into OBS, so
-the PCK pin holds the net's Metal1 and the jumper is an obstruction.
+the PCK pin holds the net's Metal1 and the jumper is an obstruction. The
+jumper can be shorted to VDD by the Metal2 of the power grid's via stacks
+under a TopMetal1 stripe, which the flow does not check against cell
+obstructions. This is the pending row plan:block:rail_metal2
+(doc/design_review.rst G5).
 
 =============================  =============  ================================================
 Figure                         Value          Run

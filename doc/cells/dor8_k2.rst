@@ -37,11 +37,11 @@ VSS        inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 
 Every signal pin is a horizontal Metal1 bar 1.07 um long and 0.21 um high.
 The inputs lie inside the ring in two rows under the pull-down diffusion,
-D0, D2, D4 and D6 at y = 0.40 to 0.61 um and D1, D3, D5 and D7 at
-y = 0.79 to 1.00 um, with 0.19 um between the bars of a row. The last
-0.09 um of each lower bar steps up to y = 0.44 um, so that no more than 1 um
-of it runs along the wide VSS rail at less than 0.22 um (M1.e). PCK and Z lie
-in the upper row between its bands at y = 5.845 to 6.055 um. Each bar starts
+D0, D2, D4 and D6 at y = 0.44 to 0.65 um and D1, D3, D5 and D7 at
+y = 0.83 to 1.04 um, with 0.19 um between the bars of a row. The lower row
+keeps 0.22 um from the VSS rail, which is wide metal, so a via landing
+anywhere on a bar leaves a legal run along the rail (M1.e). PCK and Z lie in
+the upper row between its bands at y = 5.845 to 6.055 um. Each bar starts
 its via centres on the 0.06 um grid on which the router's 0.42 um Metal2
 tracks fall against the 0.48 um sites, so ``strakel pins dor8_k2`` counts at
 least two Metal2 access columns for every signal pin at every placement,
@@ -56,9 +56,9 @@ those of the schematic.
 =====  ====  ============  ==================================================
 Name   Type  W (um)        Reason
 =====  ====  ============  ==================================================
-M0-M7  nMOS  1.36          The widest input whose pin stays under 3.0 fF
-                           (sg13g2_nor4_1's A pin). It sets most of the
-                           evaluate delay.
+M0-M7  nMOS  1.30          The widest input whose every pin stays under
+                           3.0 fF (sg13g2_nor4_1's A pin). It sets most of
+                           the evaluate delay.
 MF     nMOS  5.46 (6 x     Four times one input, so the series path is set
              0.91)         by the input device. Its height is the upper
                            nMOS band less 0.33 um from the ptap strip
@@ -70,9 +70,9 @@ MK     pMOS  0.60          The strong keeper required of this cell. It is the
                            only device that differs between dor8_k2, dor8_k1
                            and dor8_nk.
 MIP    pMOS  3.42 (3 x     Drives Z high into 6 fF. With MIN it puts the
-             1.14)         inverter's switching point at 0.685 V, so ``x``
-                           need fall only 43 % of the swing.
-MIN    nMOS  0.50          Pulls Z low at precharge. It only sets the
+             1.14)         inverter's switching point at 0.708 V, so ``x``
+                           need fall only 41 % of the swing.
+MIN    nMOS  0.30          Pulls Z low at precharge. It only sets the
                            precharge delay, so it is kept small to load
                            ``x`` lightly.
 =====  ====  ============  ==================================================
@@ -94,10 +94,10 @@ inverter. The picture was drawn by ``strakel picture dor8_k2`` from the GDS
 built at the commit of the figures below.
 
 The inputs share one n diffusion of 4.38 um from x = 1.41 um, from
-y = 1.12 to 2.48 um, with ``f`` and ``x`` columns alternating between the
+y = 1.16 to 2.46 um, with ``f`` and ``x`` columns alternating between the
 eight gates (five ``f`` columns, four ``x`` columns). The ``f`` contacts sit
-low and are joined by a Metal1 bus at y = 1.19 um, the ``x`` contacts sit
-high and are joined by a bus at y = 2.25 um. The gate pads lie under the
+low and are joined by a Metal1 bus at y = 1.23 um, the ``x`` contacts sit
+high and are joined by a bus at y = 2.23 um. The gate pads lie under the
 diffusion, one row for each row of pins.
 
 ``x`` and ``f`` leave the ring side by side through the one gap in the top
@@ -109,7 +109,10 @@ in two Metal2 jumpers, to the ``x`` drain of the precharge pMOS and the keeper
 (x = 5.13 um, y = 3.12 to 4.44 um) and to the ``f`` bus of the foot
 (x = 5.64 um, y = 3.12 to 6.51 um). The jumpers are obstructions in the LEF.
 Over the inputs' pins the cell uses no Metal2, so the router's via and Metal2
-stub on every input pin is clear of them.
+stub on every input pin is clear of them. The jumpers cross the VDD rail
+where the platform's power grid puts the Metal2 of its via stacks under a
+TopMetal1 stripe, so a block must keep those stacks off this cell (see
+Misses).
 
 In the upper row the three inverter fingers, the keeper and the precharge
 pMOS share one p diffusion. The diffusion steps down to 0.30 um (or the
@@ -145,7 +148,7 @@ template's edge at y = 1.75 um over strips 0.62 um wide (0.38 um inside the
 cell and 0.24 um beyond it, NW.a), so an abutting cell in either flip meets
 the kit's NWell. The ring's side bars keep 0.24 um from these strips (NW.f).
 The lower row carries no pMOS, so strakel build leaves the template's lower
-pMOS pSD band out of this cell. The nFET gates of the inputs end 0.35 um
+pMOS pSD band out of this cell. The nFET gates of the inputs end 0.37 um
 below the top bar, more than the 0.33 um of pSD.j with pSD.c1.
 
 The ntap strip keeps its cuts on the 0.48 um pitch and drops one, at
@@ -157,49 +160,59 @@ Figures
 =========================  ============  ==========================================================================================
 Figure                     Value         Run
 =========================  ============  ==========================================================================================
-dor8_k2.area_um2           54.432 um2    ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 0fee2b7
-dor8_k2.wiring_fF          9.011 fF      the same run
+dor8_k2.area_um2           54.432 um2    ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit d59a812
+dor8_k2.wiring_fF          8.767 fF      the same run
 =========================  ============  ==========================================================================================
 
 In that run every dor8_k2 item of drc, abutment, lvs, pex, lef and original
-passed. The wiring on ``x`` is 2.6 fF, of which 1.2 fF couples to ``f``.
+passed. The wiring on ``x`` is 2.1 fF.
 
 Characteristics
 ---------------
 
 The figures below were measured with benches/dor8_k2_check.sp on the netlist
 written by ``signoff extract signoff/strakel.toml dor8_k2`` on commit
-0fee2b7, run with ``ngspice -b`` in one thread from build/bench/dor8_k2_typ
+d59a812, run with ``ngspice -b`` in one thread from build/bench/dor8_k2_typ
 and, with the three corner lines of the deck set to mos_ss, 1.08 V and
 125 °C, from build/bench/dor8_k2_slow. Every input is a linear ramp of
 96.6 ps from 20 to 80 % (161 ps from 0 to 100 %), the kit Liberty's slew
 index, Z carries 6 fF, delays are taken from the input at VDD/2 to the output
-at VDD/2, and slews are 20 to 80 % times.
+at VDD/2, and slews are 20 to 80 % times. Each input is also raised alone in
+its own copy of the cell, on a supply and PCK source of its own, for its
+delay and pin charge.
 
 ==============================================================  ======  ======
 Figure                                                          typ     slow
 ==============================================================  ======  ======
-PCK rising to ``x`` falling, D0 high (ps)                       61.6    88.5
-PCK rising to Z rising, D0 high (ps)                            90.9    136.6
-D1 rising to Z rising, PCK high (ps)                            98.0    133.2
-Z rising slew (ps)                                              20.1    31.2
-PCK falling to ``x`` rising (ps)                                126.7   176.4
-PCK falling to Z falling (ps)                                   214.1   320.4
-Z falling slew (ps)                                             60.4    98.8
-D1 pin, charge over the swing while ``x`` falls (fF)            2.99    2.88
+PCK rising to ``x`` falling, D0 high (ps)                       61.2    88.2
+PCK rising to Z rising, D0 high (ps)                            90.4    136.2
+Any D rising to Z rising, PCK high, slowest input (ps)          98.4    133.8
+Z rising slew (ps)                                              20.0    31.0
+PCK falling to ``x`` rising (ps)                                123.7   171.7
+PCK falling to Z falling (ps)                                   236.2   360.1
+Z falling slew (ps)                                             85.1    142.7
+D pin, charge over the swing while ``x`` falls, largest (fF)    2.93    2.83
+D pin, charge over the swing while ``x`` falls, smallest (fF)   2.84    2.73
 PCK pin, charge over the rising swing (fF)                      11.3    10.8
-Highest Z over 2.2 ns of evaluation, all D low (mV)             0.006   0.08
+Highest Z over 2.2 ns of evaluation, all D low (mV)             0.02    0.21
 Lowest ``x`` over 2.2 ns of evaluation, all D low (V)           1.200   1.079
-``x`` with Z held low, PCK and D0 high (V)                      0.085   0.075
+``x`` with Z held low, PCK and D0 high (V)                      0.089   0.078
 ==============================================================  ======  ======
 
-Both evaluate delays meet the cell's 100 ps limit at typ, PCK to Z by 9.1 ps
-and D to Z by 2.0 ps. The D pin meets its 3.0 fF limit by 0.013 fF. An
-uncommitted build of this drawing with 1.38 um inputs and three contacts in
-each input column read 3.03 fF and 98.7 ps in the same bench, so the inputs
-were cut to 1.36 um. In the same change each column lost its third contact,
-which shortened the parallel Metal1 of ``x`` and ``f``, and D to Z came out
-0.7 ps shorter.
+The eight inputs' delays lie within 0.1 ps of each other at both corners,
+because the extracted netlist lumps the wiring. D4 has the largest pin and D7
+the smallest. Both evaluate delays meet the cell's 100 ps limit at typ, PCK
+to Z by 9.6 ps and D to Z by 1.6 ps, and every D pin meets its 3.0 fF limit,
+the largest by 0.07 fF.
+
+The inputs are narrower than the first sizing because of the ring and the
+pins. With 1.36 um inputs on commit 0fee2b7 the bench gave 98.0 ps from
+D1 and 2.99 fF on D1's pin, but the review's run of each input alone read up
+to 3.08 fF (D4), and the lower row of pins was 0.18 um from the rail. Moving that row to 0.22 um takes 0.04 um of the inputs'
+height, and the 3.0 fF limit takes another 0.02 um. The inverter nMOS went
+from 0.50 to 0.30 um in the same change to recover part of the delay, which
+lengthens the precharge from 214.1 to 236.2 ps at typ. D to Z came out
+0.4 ps longer in all.
 
 Energy
 ------
@@ -207,13 +220,15 @@ Energy
 The energy of a cycle is VDD times the charge drawn from the supply over
 3 ns, from 50 ps before PCK rises with D0 high to 1.45 ns into the precharge
 that follows. It includes the load's charge (6 fF x VDD², 8.6 fJ typ) and
-the charging of ``f`` through D0 during precharge. The PCK pin's charge is
-drawn from the clock driver and is listed apart.
+most of the charging of ``f`` through D0 during precharge. The rest, drawn
+over the next 8.5 ns, is listed apart. The PCK pin's charge is drawn from the
+clock driver and is listed apart too.
 
 =======================================================  ======  ======
 Figure                                                   typ     slow
 =======================================================  ======  ======
-Supply energy, evaluate with D0 high and precharge (fJ)  57.3    46.4
+Supply energy, evaluate with D0 high and precharge (fJ)  55.7    45.2
+Supply energy, the next 8.5 ns of that precharge (fJ)    1.9     1.9
 Clock energy, PCK charge x VDD (fJ)                      16.3    12.6
 Supply energy, 2.5 ns of evaluate with all D low (fJ)    -0.8    -0.6
 =======================================================  ======  ======
@@ -230,11 +245,11 @@ first nanosecond at both corners.
 ================================================  ======  ======
 Supply current in precharge, D0 high              typ     slow
 ================================================  ======  ======
-1 ns after PCK falls (nA)                         689     890
-3 ns after PCK falls (nA)                         152     189
-9 ns after PCK falls (nA)                         44      55
-``f`` 1 ns after PCK falls (V)                    0.737   0.629
-``f`` 9 ns after PCK falls (V)                    0.821   0.730
+1 ns after PCK falls (nA)                         671     866
+3 ns after PCK falls (nA)                         148     184
+9 ns after PCK falls (nA)                         43      54
+``f`` 1 ns after PCK falls (V)                    0.735   0.628
+``f`` 9 ns after PCK falls (V)                    0.820   0.728
 ================================================  ======  ======
 
 Comparison with a static OR8
@@ -255,22 +270,23 @@ build/bench/or8_slow in the same way.
 Figure                                   dor8_k2 typ  OR8 typ      dor8_k2 slow OR8 slow
 =======================================  ===========  ===========  ===========  ===========
 Area (um²)                               54.432       29.0
-Input to Z rising (ps)                   98.0         112.6        133.2        157.1
-PCK to Z rising (ps)                     90.9                      136.6
+Input to Z rising (ps)                   98.4         112.6        133.8        157.1
+PCK to Z rising (ps)                     90.4                      136.2
 Input to Z falling (ps)                                255.5                     393.4
-Input pin, charge over the swing (fF)    2.99         3.56         2.88         3.35
+Input pin, charge over the swing (fF)    2.93         3.56         2.83         3.35
 Energy per toggle (fJ)                                 15.8                      12.8
-Energy per rise and fall (fJ)            73.6         31.5         59.0         25.5
+Energy per rise and fall (fJ)            72.0         31.5         57.8         25.5
 =======================================  ===========  ===========  ===========  ===========
 
 dor8_k2's figure per rise and fall is the supply energy of one evaluate and
 precharge cycle plus the clock energy. The static figures are VDD times the
 supply charge over 2 ns after each input edge, load included.
 
-dor8_k2 rises 14.6 ps sooner than the static OR8 in the same bench at typ
-(13 %) and 23.9 ps sooner at slow, and 1.8 ps sooner than the fastest
-switching input of the Liberty reading at typ. It takes 1.88 times the area
-and 2.3 times the energy per rise and fall. Its falling edge belongs to the
+dor8_k2's figures are for its slowest input and largest pin. It rises
+14.2 ps sooner than the static OR8 in the same bench at typ (13 %) and
+23.3 ps sooner at slow, and 1.4 ps sooner than the fastest switching input of
+the Liberty reading at typ. It takes 1.88 times the area and 2.3 times the
+energy per rise and fall. Its falling edge belongs to the
 precharge, which the clocking puts in the other half of the period.
 
 The kit netlists through the bench land within 3.3 % of the Liberty reading
@@ -283,25 +299,25 @@ the switching output. dor8_k2's D pin is measured the same way.
 Hand estimate
 -------------
 
-D1 rising to Z rising was compared once with a hand estimate. ``x`` carries
-about 15 fF (3.9 um of inverter gate at the 1.54 fF/um of sg13g2_inv_1's
+D rising to Z rising was compared once with a hand estimate. ``x`` carries
+about 13 fF (3.7 um of inverter gate at the 1.54 fF/um of sg13g2_inv_1's
 input, about 4 fF of input drains, 1.5 fF of precharge and keeper drains and
-2.6 fF of extracted wiring). One 1.36 um input in series with the 5.46 um
-foot drives like a 1.09 um nMOS, and the keeper takes back about a quarter of
-that, which leaves about 1.1 times sg13g2_inv_1's 0.74 um nMOS. In the kit's
-typ Liberty sg13g2_inv_1 falls in 84 ps into 15/1.1 = 13.6 fF at 96.6 ps
-input slew, with a 61 ps fall slew. The inverter switches at 0.685 V (a DC
-sweep of MIP and MIN), 0.085 V above VDD/2, which ``x`` reaches about 7 ps
+2.1 fF of extracted wiring). One 1.30 um input in series with the 5.46 um
+foot drives like a 1.05 um nMOS, and the keeper takes back about a quarter of
+that, which leaves about 1.07 times sg13g2_inv_1's 0.74 um nMOS. In the kit's
+typ Liberty sg13g2_inv_1 falls in 79 ps into 13/1.07 = 12.2 fF at 96.6 ps
+input slew, with a 57 ps fall slew. The inverter switches at 0.708 V (a DC
+sweep of MIP and MIN), 0.108 V above VDD/2, which ``x`` reaches about 9 ps
 before VDD/2. The inverter's 3.42 um pMOS is 3.05 times sg13g2_inv_1's, so
 its 7.8 fF of load (6 fF, 0.9 fF of Z wiring and the keeper's gate) acts like
-2.6 fF on sg13g2_inv_1, which rises in 37 ps from a 61 ps edge. The sum,
-about 113 ps, lies 15 % above the simulated 98.0 ps.
+2.55 fF on sg13g2_inv_1, which rises in 35 ps from a 57 ps edge. The sum,
+about 105 ps, lies 7 % above the simulated 98.4 ps.
 
 Misses
 ------
 
-The plan's target for the evaluate is 70 ps at typ. dor8_k2 takes 90.9 ps
-from PCK and 98.0 ps from D, so the target is missed by 21 and 28 ps. The
+The plan's target for the evaluate is 70 ps at typ. dor8_k2 takes 90.4 ps
+from PCK and 98.4 ps from D, so the target is missed by 20 and 28 ps. The
 input width, which sets most of the delay, is held by the D pin's 3.0 fF and
 by the ring's height: the pins need two rows under the diffusion, and the
 nFET gates must stay 0.33 um under the top bar.
@@ -316,3 +332,14 @@ them. The gate contacts of the inputs, which sit on a 0.51 um pitch against
 the bars' 1.26 um, then cannot all reach their bars without a poly pad
 coming within 0.18 um of a neighbouring gate, so the cell was drawn at
 7.20 um.
+
+The ``x`` and ``f`` jumpers cross the VDD rail in Metal2. The platform's
+power grid (pdn.tcl for ihp-sg13g2) joins the Metal1 rails to TopMetal1
+stripes every 75.6 um with via stacks whose Metal2 covers the rail for
+1.84 um, and neither pdngen nor the detailed router reports a stack placed
+over a cell's Metal2 obstruction. Under a stripe the stack shorts VDD to
+``x`` or ``f``. lbbit_1's strips and ckpd_4's PCK jumper cross the rail in
+the same way. A poly crossing for ``f`` would add some tens of ohms to the
+evaluate path, whose margin at typ is 1.6 ps, so the cell keeps the jumpers,
+and cmp16's flow (step 5) must keep the stacks off these cells. This is a
+listed miss.

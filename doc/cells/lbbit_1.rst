@@ -130,6 +130,10 @@ pin lane.
 The four Metal2 strips are 0.20 um wide and belong to no pin, so the LEF lists
 them as Metal2 obstructions. The router cannot use Metal2 over them, and its
 Metal2 wires must keep 0.21 um from them.
+The three strips across the VDD rail can be shorted to VDD by the Metal2 of
+the power grid's via stacks under a TopMetal1 stripe, which the flow does not
+check against cell obstructions. This is the pending row
+plan:block:rail_metal2 (doc/design_review.rst G5).
 
 =====  ==============  ==============
 Net    x (um)          y (um)
