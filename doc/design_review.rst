@@ -238,8 +238,9 @@ Findings of the layout work
 Guard ring in dynamic cells
 ---------------------------
 
-The plan's rule for the ring was reviewed before step 3, and its findings are
-restated here in the project's terms with what now covers each.
+The plan's section on the ring comes with four findings of the plan's design
+review, G1 to G4. They are restated here in the project's terms with what now
+covers each.
 
 .. list-table::
    :header-rows: 1

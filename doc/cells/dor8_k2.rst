@@ -206,13 +206,13 @@ to Z by 9.6 ps and D to Z by 1.6 ps, and every D pin meets its 3.0 fF limit,
 the largest by 0.07 fF.
 
 The inputs are narrower than the first sizing because of the ring and the
-pins. With 1.36 um inputs on commit 0fee2b7 the bench gave 98.0 ps from
-D1 and 2.99 fF on D1's pin, but the review's run of each input alone read up
-to 3.08 fF (D4), and the lower row of pins was 0.18 um from the rail. Moving that row to 0.22 um takes 0.04 um of the inputs'
-height, and the 3.0 fF limit takes another 0.02 um. The inverter nMOS went
-from 0.50 to 0.30 um in the same change to recover part of the delay, which
-lengthens the precharge from 214.1 to 236.2 ps at typ. D to Z came out
-0.4 ps longer in all.
+pins. With 1.36 um inputs on commit 0fee2b7 the bench gave 98.0 ps from D1 and
+2.99 fF on D1's pin, but the review's run of each input alone read up to 3.08
+fF (D4), and the lower row of pins was 0.18 um from the rail. Moving that row
+to 0.22 um takes 0.04 um of the inputs' height, and the 3.0 fF limit takes
+another 0.02 um. The inverter nMOS went from 0.50 to 0.30 um in the same
+change to recover part of the delay, which lengthens the precharge from 214.1
+to 236.2 ps at typ. D to Z came out 0.4 ps longer in all.
 
 Energy
 ------
@@ -256,15 +256,15 @@ Comparison with a static OR8
 ----------------------------
 
 The static OR8 of the kit is two sg13g2_nor4_1 into one sg13g2_nand2_1, of
-29.0 um² (2 x 10.886 + 7.258 um²). Its delay from the kit's typ and slow
-Liberty was read by hand at 0.0966 ns input slew: sg13g2_nor4_1 falling into
-the sg13g2_nand2_1 input pin, then sg13g2_nand2_1 rising into 6 fF from the
-nor4_1's output slew, each linearly interpolated in slew and load. The
-switching input and nand2_1 pin give 99.8 to 120.6 ps typ and 142.5 to
-169.9 ps slow. benches/or8_static.sp runs the kit's own netlists of the same
-three cells with dor8_k2's input ramp and load, and D0 switching (the slowest
-nor4_1 input, A, into nand2_1's A), run from build/bench/or8_typ and
-build/bench/or8_slow in the same way.
+29.0 um² (2 x 10.886 + 7.258 um²). Its delay was read from the kit's typ and
+slow Liberty by a scratch script that is not part of the repository, at 0.0966
+ns input slew: sg13g2_nor4_1 falling into the sg13g2_nand2_1 input pin, then
+sg13g2_nand2_1 rising into 6 fF from the nor4_1's output slew, each linearly
+interpolated in slew and load. The switching input and nand2_1 pin give 99.8
+to 120.6 ps typ and 142.5 to 169.9 ps slow. benches/or8_static.sp runs the
+kit's own netlists of the same three cells with dor8_k2's input ramp and load,
+and D0 switching (the slowest nor4_1 input, A, into nand2_1's A), run from
+build/bench/or8_typ and build/bench/or8_slow in the same way.
 
 =======================================  ===========  ===========  ===========  ===========
 Figure                                   dor8_k2 typ  OR8 typ      dor8_k2 slow OR8 slow
@@ -282,12 +282,12 @@ dor8_k2's figure per rise and fall is the supply energy of one evaluate and
 precharge cycle plus the clock energy. The static figures are VDD times the
 supply charge over 2 ns after each input edge, load included.
 
-dor8_k2's figures are for its slowest input and largest pin. It rises
-14.2 ps sooner than the static OR8 in the same bench at typ (13 %) and
-23.3 ps sooner at slow, and 1.4 ps sooner than the fastest switching input of
-the Liberty reading at typ. It takes 1.88 times the area and 2.3 times the
-energy per rise and fall. Its falling edge belongs to the
-precharge, which the clocking puts in the other half of the period.
+dor8_k2's figures are for its slowest input and largest pin. It rises 14.2 ps
+sooner than the static OR8 in the same bench at typ (13 %) and 23.3 ps sooner
+at slow, and 1.4 ps sooner than the fastest switching input of the Liberty
+reading at typ. It takes 1.88 times the area and 2.3 times the energy per rise
+and fall. Its falling edge belongs to the precharge, which the clocking puts
+in the other half of the period.
 
 The kit netlists through the bench land within 3.3 % of the Liberty reading
 for the same input and pin (112.6 against 115.3 ps typ, 157.1 against
@@ -311,7 +311,9 @@ sweep of MIP and MIN), 0.108 V above VDD/2, which ``x`` reaches about 9 ps
 before VDD/2. The inverter's 3.42 um pMOS is 3.05 times sg13g2_inv_1's, so
 its 7.8 fF of load (6 fF, 0.9 fF of Z wiring and the keeper's gate) acts like
 2.55 fF on sg13g2_inv_1, which rises in 35 ps from a 57 ps edge. The sum,
-about 105 ps, lies 7 % above the simulated 98.4 ps.
+about 105 ps, lies 7 % above the simulated 98.4 ps. The Liberty values were
+read with the same scratch script, and the switching point comes from a DC
+sweep in a scratch deck.
 
 Misses
 ------
@@ -324,14 +326,11 @@ nFET gates must stay 0.33 um under the top bar.
 
 The area is 54.432 um² against the limit of 50 um² for this step. Eight
 contacted inputs in one strip take 4.38 um, and the ring with its edge strips
-adds 2.26 um, so 6.64 um is the least width, and 6.72 um (14 sites,
-50.80 um²) the least on the site grid. At 6.72 um the two rows of input bars
-would have 4.56 um of Metal1 between the side bars, and bars that give two
-access columns at every placement need 1.07 um each with 0.19 um between
-them. The gate contacts of the inputs, which sit on a 0.51 um pitch against
-the bars' 1.26 um, then cannot all reach their bars without a poly pad
-coming within 0.18 um of a neighbouring gate, so the cell was drawn at
-7.20 um.
+adds 2.26 um, so 6.64 um is the least width, and 6.72 um (14 sites, 50.80 um²)
+the least on the site grid. At 6.72 um a row of four input bars, each 1.07 um
+long with 0.19 um between them so that every bar keeps two access columns at
+every placement, needs 4.85 um, while the ring's side bars leave 4.66 um of
+Metal1 between them (0.18 um from each), so the cell was drawn at 7.20 um.
 
 The ``x`` and ``f`` jumpers cross the VDD rail in Metal2. The platform's
 power grid (pdn.tcl for ihp-sg13g2) joins the Metal1 rails to TopMetal1
