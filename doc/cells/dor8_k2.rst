@@ -237,6 +237,20 @@ With every input low, ``x`` does not discharge. The negative figure is the
 charge that PCK rising returns to the supply through the precharge pMOS's
 gate overlap, which the next precharge draws again.
 
+The cycle energy at typ was compared once with a hand estimate, with
+junction capacitance from the extracted areas and perimeters at the kit
+model's zero-bias values (0.98 fF/um² and 0.025 fF/um) and gate overlap of
+0.31 fF/um from the model's overlap length and oxide. ``x`` carries 13.7 fF
+(5.7 fF of inverter gate, 2.7 fF of junction, 2.1 fF of wiring and 3.2 fF of
+input overlap), which the precharge refills from VDD for 19.7 fJ. ``f``
+carries 11.5 fF (4.0 fF of junction, 2.6 fF of wiring and 4.9 fF of overlap)
+and charges to 0.73 V through D0, for 10.1 fJ. Z's 8.8 fF (the load, its
+wiring, the keeper's gate and the inverter's drains) takes 12.7 fJ, and the
+keeper's fight with the pull-down, about 0.1 mA for 35 ps, about 4 fJ. The
+sum, about 47 fJ, lies 16 % under the simulated 55.7 fJ. The estimate leaves
+out the inverter's crossover current while ``x`` passes its switching point
+in either direction.
+
 With an input high during precharge, ``f`` charges through that input
 towards VDD less a threshold, so the supply current decays slowly after PCK
 falls. It reaches the 1 uA of the plan's contention limit well within the
