@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import layout, picture, pins, schematic, simulate, site, template
+from strakel import characterise, layout, picture, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -102,6 +102,18 @@ def command_picture(arguments):
     return 0
 
 
+def command_char(arguments):
+    root = project_root()
+    cells = selected_cells(arguments.cells, root) if arguments.cells else ["lbbit_1", "dor8_k2", "ckpd_4", "dlatn_1"]
+    corner_names = [name for name in arguments.corner.split(",") if name]
+    written, transients, seconds = characterise.characterise(root, cells, corner_names, template.kit_root(arguments.kit))
+    for path in written:
+        print(f"wrote {path.relative_to(root)}")
+    counts = ", ".join(f"{name} {count}" for name, count in transients.items())
+    print(f"strakel char: {len(cells)} cells, transients {counts}, wall time {seconds:.0f} s")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="strakel", description="dynamic comparator cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -128,6 +140,12 @@ def parser():
     image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")
     image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     image.set_defaults(handler=command_picture)
+
+    char = commands.add_parser("char", help="characterise cells in ngspice into build/lib and build/verilog")
+    char.add_argument("cells", nargs="*", metavar="CELL", help="cell names, or all (default: the first wave)")
+    char.add_argument("--corner", default="typ,slow", help="corners, comma separated (default typ,slow)")
+    char.add_argument("--kit", default=template.KIT)
+    char.set_defaults(handler=command_char)
 
     sim = commands.add_parser("sim", help="simulate a block in Icarus and print the Table I rows")
     sim.add_argument("block", metavar="BLOCK", help="cmp8")

@@ -1,0 +1,987 @@
+import itertools
+import json
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from strakel import liberty
+from strakel.errors import StrakelError
+
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.18, 0.3)
+CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
+POINT = (0.0966, 0.006)
+HALVINGS = 6
+WIDENINGS = 4
+RETRIES = 3
+BEND_PERCENT = 2.0
+BEND_PS = 1.0
+SLEW_SHARE = 0.6
+START = 0.1
+SETTLE = 0.6
+SETTLE_PER_PF = 25.0
+SHORT_SETTLE = 0.3
+STEP_LEAST = 0.002
+STEP_FIRST = 0.003
+STEP_MOST = 0.05
+STEP_CONSTRAINT = 0.02
+CONSTRAINT_SETTLE = 1.0
+BRACKET_MARGIN = 0.02
+ESCAPE = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
+VALUE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = ("timestep too small", "simulation(s) aborted", "doanalyses", "singular matrix", "no such", "unknown", "fatal")
+
+
+def corners(root):
+    path = Path(root) / "signoff" / "strakel.limits.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise StrakelError(f"cannot read the corners from {path}: {error}") from None
+    result = {}
+    for corner in data.get("corner", []):
+        try:
+            vdd, temperature = float(corner["vdd"]), float(corner["temp"])
+            result[corner["name"]] = {
+                "section": f"mos_{corner['process']}",
+                "vdd": vdd,
+                "temperature": temperature,
+                "conditions": f"{corner['name']}_{vdd:.2f}V_{temperature:g}C".replace(".", "p").replace("-", "m"),
+            }
+        except (KeyError, TypeError, ValueError):
+            raise StrakelError(f"{path}: corner {corner.get('name', '?')} lacks process, vdd or temp") from None
+    if not result:
+        raise StrakelError(f"{path} names no corner")
+    return result
+
+
+def description(root, cell):
+    path = Path(root) / "cells" / cell / "char.toml"
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError:
+        raise StrakelError(f"{cell} has no characterisation description {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise StrakelError(f"{path}: {error}") from None
+    if data.get("kind") not in ("static", "dynamic", "latch"):
+        raise StrakelError(f"{path}: kind must be static, dynamic or latch")
+    if data["kind"] != "latch" and not data.get("function"):
+        raise StrakelError(f"{path}: a {data['kind']} cell needs a [function] table")
+    return data
+
+
+def ports(netlist, cell):
+    try:
+        text = Path(netlist).read_text()
+    except OSError:
+        raise StrakelError(f"{netlist} does not exist; run signoff extract first") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.+)$", text, re.M | re.I)
+    if match is None:
+        raise StrakelError(f"{netlist} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def area(root, cell):
+    path = Path(root) / "lef" / f"{cell}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise StrakelError(f"{path} does not exist") from None
+    match = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if match is None:
+        raise StrakelError(f"{path} has no SIZE")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def parse_values(lines, names, where):
+    values = {}
+    for line in lines:
+        match = VALUE_LINE.match(line.strip())
+        if match and match.group(1).lower() in names:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise StrakelError(f"{where}: cannot read {line.strip()!r}") from None
+    return values
+
+
+def check_output(lines, where):
+    for line in lines:
+        text = line.strip().lower()
+        if text.startswith("error: measure") or "failed!" in text:
+            continue
+        if any(word in text for word in FATAL) or text.startswith("error"):
+            raise StrakelError(f"{where}: ngspice: {line.strip()}")
+
+
+class Session:
+    def __init__(self, folder, kit_root):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        # ngspice runs two OpenMP threads unless told otherwise, whatever OMP_NUM_THREADS says
+        init = (Path(kit_root) / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+        (self.folder / ".spiceinit").write_text(init.rstrip("\n") + "\nset num_threads=1\n")
+        if shutil.which("ngspice") is None:
+            raise StrakelError("ngspice is not on PATH")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2", PDK_ROOT=str(Path(kit_root).parent))
+        self.log = open(self.folder / "ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-p"],
+            cwd=self.folder,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+            env=environment,
+        )
+        self.count = 0
+        self.transients = 0
+
+    def command(self, lines):
+        self.count += 1
+        marker = f"strakel_end_{self.count}"
+        text = "\n".join(lines) + f"\necho {marker}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise StrakelError("ngspice ended unexpectedly") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise StrakelError(f"ngspice ended unexpectedly: {' '.join(output[-3:]).strip()}")
+            line = ESCAPE.sub("", line)
+            self.log.write(line)
+            if line.strip().endswith(marker) and not line.strip().startswith("ngspice"):
+                return output
+            output.append(line)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        self.process.wait()
+        self.log.close()
+
+
+class Fixture:
+    """One circuit around the cell, loaded once into the session and run at many points."""
+
+    def __init__(self, runner, name, waveforms, parameters, nodesets=None):
+        self.runner = runner
+        self.name = name
+        corner = runner.corner
+        cell = runner.cell
+        lines = [
+            f"* strakel char {cell} {name}",
+            f".lib cornerMOSlv.lib {corner['section']}",
+            f".temp {corner['temperature']:g}",
+            f".include {runner.netlist}",
+            f".param vdd={corner['vdd']:g} load=1f " + " ".join(f"{key}=1n" for key in parameters),
+            "vsupply supply 0 {vdd}",
+        ]
+        for pin in runner.inputs:
+            lines.append(f"v{pin.lower()} n_{pin.lower()} 0 {waveforms.get(pin, '0')}")
+        nodes = []
+        for port in runner.ports:
+            if port in ("VDD",):
+                nodes.append("supply")
+            elif port in ("VSS",):
+                nodes.append("0")
+            else:
+                nodes.append(f"n_{port.lower()}")
+        lines.append(f"x1 {' '.join(nodes)} {cell}")
+        for pin in runner.outputs:
+            lines.append(f"c{pin.lower()} n_{pin.lower()} 0 {{load}}")
+        for node, value in (nodesets or {}).items():
+            lines.append(f".nodeset v(x1.{node})={value:g}")
+        lines.append(".end")
+        self.path = runner.folder / f"{cell}_{name}.cir"
+        self.path.write_text("\n".join(lines) + "\n")
+        self.loaded = False
+
+    def load(self):
+        if self.runner.current is not self:
+            self.runner.progress(self.name)
+            if self.runner.current is not None:
+                self.runner.session.command(["remcirc"])
+            output = self.runner.session.command([f"source {self.path.name}"])
+            check_output(output, f"{self.runner.cell} {self.runner.corner_name} {self.name}")
+            self.runner.current = self
+
+
+def level(value, vdd):
+    return "{vdd}" if value else "0"
+
+
+def pwl(start, edges):
+    """edges: (time parameter, ramp parameter, new level); each edge is centred on its time parameter."""
+    points = ["0", level(start, 1)]
+    current = start
+    for time, ramp, value in edges:
+        points += [f"{{{time}-{ramp}/2}}", level(current, 1), f"{{{time}+{ramp}/2}}", level(value, 1)]
+        current = value
+    return "pwl(" + " ".join(points) + ")"
+
+
+class Runner:
+    def __init__(self, session, root, cell, corner_name, corner, netlist):
+        self.session = session
+        self.root = Path(root)
+        self.cell = cell
+        self.corner_name = corner_name
+        self.corner = corner
+        self.vdd = corner["vdd"]
+        self.folder = session.folder
+        self.netlist = Path(netlist).resolve()
+        self.ports = ports(netlist, cell)
+        self.description = description(root, cell)
+        self.current = None
+        self.outputs = self._outputs()
+        self.inputs = [port for port in self.ports if port not in self.outputs and port not in ("VDD", "VSS")]
+        missing = [name for name in ("VDD", "VSS") if name not in self.ports]
+        if missing:
+            raise StrakelError(f"{cell} has no port {' '.join(missing)}")
+
+    def progress(self, name):
+        with open(self.folder / "progress.txt", "a") as log:
+            log.write(f"{self.cell} {name} after {self.session.transients} transients\n")
+
+    def _outputs(self):
+        data = self.description
+        if data["kind"] == "latch":
+            return [data["output"]]
+        return list(data["function"])
+
+    def where(self, experiment, point):
+        return f"{self.cell} {self.corner_name} {experiment} at {point}"
+
+    def transient(self, fixture, values, stop, measures, where, needed, step):
+        """Runs one transient and returns the measures; measures is a list of (name, ngspice meas text)."""
+        fixture.load()
+        lines = [f"alterparam {key}={value:.6g}n" for key, value in values.items() if key != "load"]
+        if "load" in values:
+            lines.append(f"alterparam load={values['load']:.6g}p")
+        lines += ["reset", f"tran {step:.4g}n {stop + 0.05 + 0.3719 * step:.6g}n"]
+        lines += [f"meas tran {name} {text}" for name, text in measures]
+        lines += [f"print {name}" for name, _ in measures]
+        lines.append("destroy all")
+        output = self.session.command(lines)
+        self.session.transients += 1
+        check_output(output, where)
+        results = parse_values(output, {name for name, _ in measures}, where)
+        missing = [name for name in needed if name not in results]
+        return results, missing
+
+    def operating_point(self, fixture, where, levels):
+        """Power drawn from every source at the operating point, in W."""
+        fixture.load()
+        sources = ["vsupply"] + [f"v{pin.lower()}" for pin, value in levels.items() if value]
+        output = self.session.command(["reset", "op"] + [f"print -i({source})" for source in sources] + ["destroy all"])
+        check_output(output, where)
+        currents = {}
+        for line in output:
+            match = re.match(r"^\s*-i\((\w+)\)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                currents[match.group(1).lower()] = float(match.group(2))
+        missing = [source for source in sources if source not in currents]
+        if missing:
+            raise StrakelError(f"{where}: no current of {', '.join(missing)} in the operating point")
+        return sum(currents.values()) * self.vdd
+
+
+def half(vdd):
+    return f"{vdd / 2:.6g}"
+
+
+def crossing(signal, value, direction, after):
+    return f"v({signal}) val={value:.6g} {direction}=1 td={after:.6g}n"
+
+
+def delay_measures(name, source, target, source_rise, target_rise, after, vdd):
+    source_direction = "rise" if source_rise else "fall"
+    target_direction = "rise" if target_rise else "fall"
+    low, high = 0.2 * vdd, 0.8 * vdd
+    first, second = (low, high) if target_rise else (high, low)
+    return [
+        (f"{name}_delay", f"trig {crossing(source, vdd / 2, source_direction, after)} targ {crossing(target, vdd / 2, target_direction, after)}"),
+        (f"{name}_slew", f"trig {crossing(target, first, target_direction, after)} targ {crossing(target, second, target_direction, after)}"),
+    ]
+
+
+def window_measures(name, pins, start, stop):
+    measures = [
+        (f"{name}_charge", f"integ i(vsupply) from={start:.6g}n to={stop:.6g}n"),
+        (f"{name}_current", f"find i(vsupply) at={stop:.6g}n"),
+    ]
+    for pin in pins:
+        measures.append((f"{name}_{pin.lower()}_charge", f"integ i(v{pin.lower()}) from={start:.6g}n to={stop:.6g}n"))
+    return measures
+
+
+def energy(results, name, vdd, window, charged):
+    """internal energy in pJ: supply energy less leakage over the window and C V^2 of the loads that rose"""
+    supplied = -results[f"{name}_charge"] * vdd
+    leaked = -results[f"{name}_current"] * vdd * window * 1e-9
+    stored = charged * 1e-12 * vdd * vdd
+    return (supplied - leaked - stored) * 1e12
+
+
+def pace(ramp, load, hint):
+    """Settling time and largest time step in ns, from the edges seen at the previous, smaller load."""
+    if hint is None:
+        return SETTLE + SETTLE_PER_PF * load, min(max(ramp / 10, STEP_LEAST), STEP_FIRST)
+    previous_load, delay, slew = hint
+    scale = max(load / previous_load, 1.0)
+    settle = SHORT_SETTLE + 1.2 * abs(delay) + 2 * slew * scale
+    step = min(max(min(ramp, slew) / 8, STEP_LEAST), STEP_MOST)
+    return settle, step
+
+
+def edge_hint(load, result):
+    edges = [edge for output in result["edges"].values() for edge in output.values()]
+    return load, max(edge["delay"] for edge in edges) * 1e9, max(edge["slew"] for edge in edges) * 1e9
+
+
+def slowest(states, delay_key, slew_key):
+    """Per grid point, the state with the largest delay; its slew goes with it."""
+    chosen = None
+    for state, values in states:
+        if chosen is None or values[delay_key] > chosen[1][delay_key]:
+            chosen = (state, values)
+    if chosen is None:
+        raise StrakelError("no side state to choose from")
+    return chosen[0], chosen[1][delay_key], chosen[1][slew_key]
+
+
+def bisect(works, low, high, halvings=HALVINGS, widenings=WIDENINGS, floor=None, where=""):
+    """works(value) is True when the cell works at value; the search needs a failing low and a working high."""
+    known = {}
+
+    def test(value):
+        if value not in known:
+            known[value] = works(value)
+        return known[value]
+
+    width = high - low
+    for count in range(widenings + 1):
+        if test(high):
+            break
+        low, high = high, high + width
+        width *= 2
+    else:
+        raise StrakelError(f"{where}: the cell does not work at {high:.4g} ns after {widenings} widenings")
+    width = high - low
+    for count in range(widenings + 1):
+        if floor is not None and low <= floor:
+            low = floor
+            if test(low):
+                return low, (low, low)
+            break
+        if not test(low):
+            break
+        high, low = low, low - width
+        width *= 2
+    else:
+        raise StrakelError(f"{where}: the cell still works at {low:.4g} ns after {widenings} widenings")
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if test(middle):
+            high = middle
+        else:
+            low = middle
+    return high, (low, high)
+
+
+class Toggle:
+    """The indexed pin makes two edges, the first at e1 and the second at e2; fixed pins hold their levels."""
+
+    def __init__(self, runner, name, pin, start, fixed, outputs, nodesets=None, preset=None):
+        self.runner = runner
+        self.name = name
+        self.pin = pin
+        self.start = start
+        self.outputs = outputs
+        waveforms = {name: pwl(value, []) for name, value in fixed.items()}
+        waveforms[pin] = pwl(start, [("e1", "ramp", 1 - start), ("e2", "ramp", start)])
+        if preset:
+            preset_pin, preset_start = preset
+            waveforms[preset_pin] = pwl(preset_start, [("e0", "ramp2", 1 - preset_start)])
+        self.preset = preset
+        self.fixture = Fixture(runner, name, waveforms, ["ramp", "ramp2", "e0", "e1", "e2"], nodesets)
+
+    def run(self, slew, load, hint=None):
+        runner = self.runner
+        vdd = runner.vdd
+        ramp = slew / SLEW_SHARE
+        ramp2 = POINT[0] / SLEW_SHARE
+        settle, step = pace(ramp, load, hint)
+        where = runner.where(self.name, f"slew {slew:g} ns, load {load:g} pF")
+        for attempt in range(RETRIES + 1):
+            e0 = START + ramp2 / 2
+            e1 = (e0 + ramp2 / 2 + SHORT_SETTLE if self.preset else START) + ramp / 2
+            e2 = e1 + ramp + settle
+            stop = e2 + ramp / 2 + settle
+            first_end = e2 - ramp / 2
+            measures = []
+            needed = []
+            for number, (output, rises) in enumerate(self.outputs.items()):
+                node = f"n_{output.lower()}"
+                source = f"n_{self.pin.lower()}"
+                measures += delay_measures(f"a{number}", source, node, not self.start, rises, e1 - ramp / 2, vdd)
+                measures += delay_measures(f"b{number}", source, node, bool(self.start), not rises, first_end, vdd)
+                measures += [(f"m{number}", f"find v({node}) at={first_end:.6g}n"), (f"z{number}", f"find v({node}) at={stop:.6g}n")]
+                needed += [f"a{number}_delay", f"a{number}_slew", f"b{number}_delay", f"b{number}_slew", f"m{number}", f"z{number}"]
+            measures += window_measures("w1", [self.pin], e1 - ramp / 2, first_end)
+            measures += window_measures("w2", [self.pin], first_end, stop)
+            needed += ["w1_charge", "w1_current", "w2_charge", "w2_current", f"w1_{self.pin.lower()}_charge", f"w2_{self.pin.lower()}_charge"]
+            values = {"ramp": ramp, "ramp2": ramp2, "e0": e0, "e1": e1, "e2": e2, "load": load}
+            results, missing = runner.transient(self.fixture, values, stop, measures, where, needed, step)
+            settled = not missing and all(
+                settled_at(results[f"m{number}"], rises, vdd) and settled_at(results[f"z{number}"], not rises, vdd)
+                for number, (_, rises) in enumerate(self.outputs.items())
+            )
+            if settled:
+                break
+            settle *= 2
+        else:
+            raise StrakelError(f"{where}: {', '.join(missing) or 'an output'} did not settle after {RETRIES} longer runs")
+        share = 1 / len(self.outputs)
+        rising = sum(1 for rises in self.outputs.values() if rises)
+        first_energy = share * energy(results, "w1", vdd, first_end - (e1 - ramp / 2), load * rising)
+        second_energy = share * energy(results, "w2", vdd, stop - first_end, load * (len(self.outputs) - rising))
+        edges = {}
+        for number, (output, rises) in enumerate(self.outputs.items()):
+            first = {"delay": results[f"a{number}_delay"], "slew": results[f"a{number}_slew"], "energy": first_energy}
+            second = {"delay": results[f"b{number}_delay"], "slew": results[f"b{number}_slew"], "energy": second_energy}
+            edges[output] = {"rise": first, "fall": second} if rises else {"rise": second, "fall": first}
+        charges = {
+            ("rise" if not self.start else "fall"): abs(results[f"w1_{self.pin.lower()}_charge"]) / vdd * 1e12,
+            ("fall" if not self.start else "rise"): abs(results[f"w2_{self.pin.lower()}_charge"]) / vdd * 1e12,
+        }
+        return {"edges": edges, "capacitance": charges}
+
+
+def settled_at(value, high, vdd):
+    return value > 0.98 * vdd if high else value < 0.02 * vdd
+
+
+def run_grid(run, slews=SLEWS, loads=LOADS):
+    results = {}
+    for slew in slews:
+        hint = None
+        for load in sorted(loads):
+            results[(slew, load)] = run(slew, load, hint)
+            hint = edge_hint(load, results[(slew, load)])
+    return results
+
+
+class Sequence:
+    """A fixed sequence of edges on several pins; one edge of the indexed pin is measured against one output edge."""
+
+    def __init__(self, runner, name, start, edges, measured, output, rises, nodesets=None):
+        # edges: (pin, new level, ramp parameter); measured: index of the timed edge in edges
+        self.rises = rises
+        self.runner = runner
+        self.name = name
+        self.edges = edges
+        self.measured = measured
+        self.output = output
+        waveforms = {}
+        for pin, level_value in start.items():
+            own = [(f"e{number}", ramp, value) for number, (name_, value, ramp) in enumerate(edges) if name_ == pin]
+            waveforms[pin] = pwl(level_value, own)
+        parameters = ["ramp", "ramp2"] + [f"e{number}" for number in range(len(edges))]
+        self.fixture = Fixture(runner, name, waveforms, parameters, nodesets)
+
+    def times(self, ramp, ramp2, settle):
+        times = []
+        clock = START
+        for number, (_, _, parameter) in enumerate(self.edges):
+            width = ramp if parameter == "ramp" else ramp2
+            center = clock + width / 2
+            times.append(center)
+            clock = center + width / 2 + (settle if number == self.measured else SHORT_SETTLE)
+        return times, clock
+
+    def run(self, slew, load, hint=None):
+        runner = self.runner
+        vdd = runner.vdd
+        ramp = slew / SLEW_SHARE
+        ramp2 = POINT[0] / SLEW_SHARE
+        settle, step = pace(ramp, load, hint)
+        pin, value, _ = self.edges[self.measured]
+        node = f"n_{self.output.lower()}"
+        where = runner.where(self.name, f"slew {slew:g} ns, load {load:g} pF")
+        for attempt in range(RETRIES + 1):
+            times, stop = self.times(ramp, ramp2, settle)
+            start = times[self.measured] - ramp / 2
+            end = times[self.measured + 1] - (ramp if self.edges[self.measured + 1][2] == "ramp" else ramp2) / 2 if self.measured + 1 < len(times) else stop
+            rises = self.rises
+            measures = delay_measures("a", f"n_{pin.lower()}", node, bool(value), rises, start, vdd)
+            measures += [("m", f"find v({node}) at={end:.6g}n")]
+            measures += window_measures("w", [pin], start, end)
+            needed = ["a_delay", "a_slew", "m", "w_charge", "w_current", f"w_{pin.lower()}_charge"]
+            values = {"ramp": ramp, "ramp2": ramp2, "load": load, **{f"e{number}": time for number, time in enumerate(times)}}
+            results, missing = runner.transient(self.fixture, values, stop, measures, where, needed, step)
+            if not missing and settled_at(results["m"], rises, vdd):
+                break
+            settle *= 2
+        else:
+            raise StrakelError(f"{where}: {', '.join(missing) or self.output} did not settle after {RETRIES} longer runs")
+        edge = {"delay": results["a_delay"], "slew": results["a_slew"],
+                "energy": energy(results, "w", vdd, end - start, load if rises else 0.0)}
+        return {"edges": {self.output: {("rise" if rises else "fall"): edge}},
+                "capacitance": {("rise" if value else "fall"): abs(results[f"w_{pin.lower()}_charge"]) / vdd * 1e12}}
+
+
+class Constraint:
+    """A data edge placed against a clock edge; works(value) tells whether the cell stores or evaluates correctly."""
+
+    def __init__(self, runner, name, start, data, clock, late, output, expected, extra=(), nodesets=None, glitch=False):
+        # data and clock: (pin, new level); late: the constrained edge follows the clock edge (hold)
+        self.glitch = glitch
+        self.runner = runner
+        self.name = name
+        self.data = data
+        self.clock = clock
+        self.late = late
+        self.output = output
+        self.expected = expected
+        self.extra = extra
+        waveforms = {}
+        for pin, value in start.items():
+            own = []
+            if pin == data[0]:
+                own.append(("edata", "ramp", data[1]))
+            if pin == clock[0]:
+                own.append(("eclock", "ramp2", clock[1]))
+            for number, (other, new, parameter) in enumerate(extra):
+                if other == pin:
+                    own.append((f"extra{number}", parameter, new))
+            own.sort(key=lambda item: item[0])
+            waveforms[pin] = pwl(value, own)
+        parameters = ["ramp", "ramp2", "edata", "eclock"] + [f"extra{number}" for number in range(len(extra))]
+        self.fixture = Fixture(runner, name, waveforms, parameters, nodesets)
+
+    def works(self, value, data_slew, clock_slew):
+        runner = self.runner
+        vdd = runner.vdd
+        ramp = data_slew / SLEW_SHARE
+        ramp2 = clock_slew / SLEW_SHARE
+        first = START + max(ramp, ramp2) / 2
+        offset = -value if not self.late else value
+        if offset >= 0:
+            eclock, edata = first, first + offset
+        else:
+            edata, eclock = first, first - offset
+        last = max(eclock + ramp2 / 2, edata + ramp / 2) + SHORT_SETTLE
+        values = {"ramp": ramp, "ramp2": ramp2, "edata": edata, "eclock": eclock}
+        for number, (_, _, parameter) in enumerate(self.extra):
+            width = ramp if parameter == "ramp" else ramp2
+            values[f"extra{number}"] = last + width / 2
+            last += width + SHORT_SETTLE
+        stop = last + CONSTRAINT_SETTLE
+        node = f"n_{self.output.lower()}"
+        measures = [("q", f"find v({node}) at={stop:.6g}n"),
+                    ("peak", f"{'max' if not self.expected else 'min'} v({node}) from={eclock - ramp2 / 2:.6g}n to={stop:.6g}n")]
+        where = runner.where(self.name, f"{value * 1000:.1f} ps, data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
+        step = min(max(min(ramp, ramp2) / 8, STEP_LEAST), STEP_CONSTRAINT)
+        results, missing = runner.transient(self.fixture, values, stop, measures, where, ["q", "peak"], step)
+        if missing:
+            raise StrakelError(f"{where}: measure {', '.join(missing)} missing")
+        if self.expected:
+            return results["q"] > 0.9 * vdd and results["peak"] > 0.1 * vdd if self.glitch else results["q"] > 0.9 * vdd
+        return results["q"] < 0.1 * vdd and (results["peak"] < 0.5 * vdd if self.glitch else True)
+
+
+def constraint_table(constraint, where, data_slews=CONSTRAINT_SLEWS, clock_slews=CONSTRAINT_SLEWS):
+    table = {}
+    previous = None
+    for data_slew in data_slews:
+        for clock_slew in clock_slews:
+            if previous is None:
+                low, high = -(data_slew + clock_slew) / SLEW_SHARE - 0.1, (data_slew + clock_slew) / SLEW_SHARE + 0.3
+            else:
+                margin = BRACKET_MARGIN + 0.25 * abs(previous[1] - previous[0])
+                low, high = previous[2] - margin, previous[2] + margin
+            value, bracket = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
+                                    where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
+            table[(data_slew, clock_slew)] = value
+            previous = (bracket[0], bracket[1], value)
+        previous = (0.0, 0.0, table[(data_slew, clock_slews[0])])
+    return table
+
+
+def interpolation_error(low, middle, high):
+    return abs(middle - (low + high) / 2)
+
+
+def bends(points, values):
+    """Midpoints whose simulated delay lies off the straight line between their neighbours."""
+    extra = []
+    for (first, second), middle in zip(itertools.pairwise(points), values):
+        low, high = middle[0], middle[2]
+        error = interpolation_error(low, middle[1], high)
+        if error > BEND_PERCENT / 100 * abs(middle[1]) and error > BEND_PS * 1e-12:
+            extra.append((first + second) / 2)
+    return extra
+
+
+class Arc:
+    """One timing group: the states it may take and the runs that measure them."""
+
+    def __init__(self, output, related, sense, kind, when, runs, edges=("rise", "fall")):
+        self.output = output
+        self.related = related
+        self.sense = sense
+        self.kind = kind
+        self.when = when
+        self.runs = runs
+        self.edges = edges
+
+
+def measure_arcs(arcs, cache):
+    """Runs every state of every arc on the grid, adds points where a table bends, and keeps the slowest state."""
+    for arc in arcs:
+        slews, loads = list(SLEWS), list(LOADS)
+        for run in arc.runs:
+            if id(run) not in cache:
+                cache[id(run)] = run_grid(run.run, slews, loads)
+
+        def worst(slew, load, edge):
+            return slowest(states_at(arc, cache, slew, load, edge), "delay", "slew")[1]
+
+        extra_slews, extra_loads = [], []
+        for edge in arc.edges:
+            along_slew = [(worst(first, POINT[1], edge), worst((first + second) / 2, POINT[1], edge), worst(second, POINT[1], edge))
+                          for first, second in itertools.pairwise(slews)]
+            along_load = [(worst(POINT[0], first, edge), worst(POINT[0], (first + second) / 2, edge), worst(POINT[0], second, edge))
+                          for first, second in itertools.pairwise(loads)]
+            extra_slews += bends(slews, along_slew)
+            extra_loads += bends(loads, along_load)
+        arc.slews = sorted(set(slews) | {round(value, 6) for value in extra_slews})
+        arc.loads = sorted(set(loads) | {round(value, 6) for value in extra_loads})
+        arc.tables = {}
+        for edge in arc.edges:
+            delay, slew, power = [], [], []
+            for first in arc.slews:
+                rows = ([], [], [])
+                for second in arc.loads:
+                    states = states_at(arc, cache, first, second, edge)
+                    name, _, _ = slowest(states, "delay", "slew")
+                    chosen = dict(states)[name]
+                    rows[0].append(chosen["delay"] * 1e9)
+                    rows[1].append(chosen["slew"] * 1e9)
+                    rows[2].append(chosen["energy"])
+                delay.append(rows[0])
+                slew.append(rows[1])
+                power.append(rows[2])
+            arc.tables[f"cell_{edge}"] = delay
+            arc.tables[f"{edge}_transition"] = slew
+            arc.tables[f"{edge}_power"] = power
+    return arcs
+
+
+def states_at(arc, cache, slew, load, edge):
+    states = []
+    for run in arc.runs:
+        grid = cache[id(run)]
+        if (slew, load) not in grid:
+            grid[(slew, load)] = run.run(slew, load, None)
+        edges = grid[(slew, load)]["edges"][arc.output]
+        if edge in edges:
+            states.append((run.name, edges[edge]))
+    return states
+
+
+def capacitance(runs, pin, cache):
+    """Input charge over the swing at the stated point, the largest over the runs that toggle the pin."""
+    values = {"rise": [], "fall": []}
+    for run in runs:
+        result = cache[id(run)].get(POINT)
+        if result is None:
+            continue
+        for edge, value in result["capacitance"].items():
+            values[edge].append(value)
+    if not values["rise"] and not values["fall"]:
+        raise StrakelError(f"no run toggles pin {pin}")
+    rise = max(values["rise"] or values["fall"])
+    fall = max(values["fall"] or values["rise"])
+    return rise, fall
+
+
+def leakage(runner, states, nodesets):
+    results = []
+    for number, state in enumerate(states):
+        waveforms = {pin: pwl(value, []) for pin, value in state.items() if pin in runner.inputs}
+        fixture = Fixture(runner, f"leakage{number}", waveforms, [], nodesets(state))
+        levels = {pin: value for pin, value in state.items() if pin in runner.inputs}
+        power = runner.operating_point(fixture, runner.where(f"leakage {liberty.state_text(state)}", "dc"), levels)
+        results.append((liberty.state_text(state), power * 1e12))
+    return results
+
+
+class Pulse:
+    """A low pulse on the enable after it has stored the opposite of the data; works when the new data is stored."""
+
+    def __init__(self, runner, name, pin, data, stored, output):
+        self.runner = runner
+        self.name = name
+        self.output = output
+        self.stored = stored
+        waveforms = {
+            pin: pwl(0, [("eclose", "ramp2", 1), ("eopen", "ramp", 0), ("eshut", "ramp", 1)]),
+            data: pwl(stored, [("edata", "ramp2", 1 - stored)]),
+        }
+        self.fixture = Fixture(runner, name, waveforms, ["ramp", "ramp2", "eclose", "edata", "eopen", "eshut"])
+
+    def works(self, width, slew, _unused=None):
+        runner = self.runner
+        vdd = runner.vdd
+        ramp = slew / SLEW_SHARE
+        ramp2 = POINT[0] / SLEW_SHARE
+        eclose = START + ramp2 / 2
+        edata = eclose + ramp2 + SHORT_SETTLE
+        eopen = edata + ramp2 / 2 + SHORT_SETTLE + ramp / 2
+        eshut = eopen + max(width, ramp * 1.001)
+        stop = eshut + ramp / 2 + CONSTRAINT_SETTLE
+        values = {"ramp": ramp, "ramp2": ramp2, "eclose": eclose, "edata": edata, "eopen": eopen, "eshut": eshut}
+        node = f"n_{self.output.lower()}"
+        where = runner.where(self.name, f"{width * 1000:.1f} ps, slew {slew:g} ns")
+        step = min(max(ramp / 8, STEP_LEAST), STEP_CONSTRAINT)
+        results, missing = runner.transient(self.fixture, values, stop, [("q", f"find v({node}) at={stop:.6g}n")], where, ["q"], step)
+        if missing:
+            raise StrakelError(f"{where}: measure q missing")
+        return results["q"] > 0.9 * vdd if not self.stored else results["q"] < 0.1 * vdd
+
+
+def pulse_table(pulses, where, slews=CONSTRAINT_SLEWS):
+    table = {}
+    for slew in slews:
+        widest = 0.0
+        for pulse in pulses:
+            value, _ = bisect(lambda width: pulse.works(width, slew), slew / SLEW_SHARE, slew / SLEW_SHARE + 0.4,
+                              floor=slew / SLEW_SHARE, where=f"{where} slew {slew:g} ns")
+            widest = max(widest, value)
+        table[slew] = widest
+    return table
+
+
+def state_name(state):
+    return "_".join(f"{pin}{value}" for pin, value in state.items()) or "alone"
+
+
+def static_cell(runner):
+    functions = {output: liberty.Function(text) for output, text in runner.description["function"].items()}
+    toggles = []
+    for pin in runner.inputs:
+        others = [other for other in runner.inputs if other != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            outputs = {}
+            for output, function in functions.items():
+                low, high = function({**state, pin: 0}), function({**state, pin: 1})
+                if low != high:
+                    outputs[output] = bool(high)
+            if outputs:
+                toggles.append((pin, state, Toggle(runner, f"{pin}_{state_name(state)}", pin, 0, state, outputs)))
+    arcs = []
+    for output in functions:
+        for pin in runner.inputs:
+            senses = {"positive_unate": [], "negative_unate": []}
+            for toggle_pin, state, toggle in toggles:
+                if toggle_pin == pin and output in toggle.outputs:
+                    senses["positive_unate" if toggle.outputs[output] else "negative_unate"].append((state, toggle))
+            both = all(senses.values())
+            for sense, members in senses.items():
+                if members:
+                    when = "|".join(f"({liberty.state_text(state)})" for state, _ in members) if both else None
+                    arcs.append(Arc(output, pin, sense, "combinational", when, [toggle for _, toggle in members]))
+    states = [dict(zip(runner.inputs, values)) for values in itertools.product((0, 1), repeat=len(runner.inputs))]
+    return {"arcs": arcs, "toggles": {pin: [toggle for toggle_pin, _, toggle in toggles if toggle_pin == pin] for pin in runner.inputs},
+            "constraints": [], "leakage": (states, lambda state: {}), "functions": runner.description["function"]}
+
+
+def dynamic_cell(runner):
+    data = runner.description
+    clock = data["clock"]
+    output = next(iter(data["function"]))
+    inputs = [pin for pin in runner.inputs if pin != clock]
+    keeper = data.get("keeper_node")
+    arcs, toggles, constraints = [], {clock: []}, []
+    evaluate = []
+    for pin in inputs:
+        state = {other: int(other == pin) for other in inputs}
+        evaluate.append(Toggle(runner, f"{clock}_{pin}", clock, 0, state, {output: True}))
+    toggles[clock] = evaluate
+    arcs.append(Arc(output, clock, "positive_unate", "combinational", None, evaluate))
+    for pin in inputs:
+        start = {clock: 0, **{other: 0 for other in inputs}}
+        edges = [(clock, 1, "ramp2"), (pin, 1, "ramp"), (clock, 0, "ramp2"), (pin, 0, "ramp2")]
+        sequence = Sequence(runner, f"{pin}_evaluate", start, edges, 1, output, True)
+        toggles[pin] = [sequence]
+        arcs.append(Arc(output, pin, "positive_unate", "combinational", None, [sequence], edges=("rise",)))
+        setup = Constraint(runner, f"{pin}_setup", {clock: 0, **{other: int(other == pin) for other in inputs}},
+                           (pin, 0), (clock, 1), False, output, 0, glitch=True)
+        constraints.append({"pin": pin, "related": clock, "type": "setup_rising", "edge": "fall_constraint", "run": setup})
+    states = [{clock: 0, **{pin: 0 for pin in inputs}}, {clock: 1, **{pin: 0 for pin in inputs}},
+              {clock: 1, **{pin: int(pin == inputs[0]) for pin in inputs}}, {clock: 0, **{pin: int(pin == inputs[0]) for pin in inputs}}]
+
+    def nodesets(state):
+        return {keeper: runner.vdd} if keeper and state[clock] and not any(state[pin] for pin in inputs) else {}
+
+    return {"arcs": arcs, "toggles": toggles, "constraints": constraints, "leakage": (states, nodesets),
+            "functions": data["function"], "clock": clock}
+
+
+def latch_cell(runner):
+    data = runner.description
+    pin, enable, output = data["data"], data["enable"], data["output"]
+    storage = data.get("storage")
+    transparent = Toggle(runner, f"{pin}_transparent", pin, 0, {enable: 0}, {output: True})
+    opening = [
+        Sequence(runner, f"{enable}_opens_{value}", {enable: 0, pin: 1 - value},
+                 [(enable, 1, "ramp"), (pin, value, "ramp2"), (enable, 0, "ramp")], 2, output, bool(value))
+        for value in (1, 0)
+    ]
+    arcs = [Arc(output, pin, "positive_unate", "combinational", None, [transparent]),
+            Arc(output, enable, "non_unate", "falling_edge", None, opening)]
+    constraints = []
+    for value in (1, 0):
+        edge = "rise_constraint" if value else "fall_constraint"
+        setup = Constraint(runner, f"{pin}_setup_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), False,
+                           output, value, extra=[(pin, 1 - value, "ramp")])
+        hold = Constraint(runner, f"{pin}_hold_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), True,
+                          output, 1 - value)
+        constraints.append({"pin": pin, "related": enable, "type": "setup_rising", "edge": edge, "run": setup})
+        constraints.append({"pin": pin, "related": enable, "type": "hold_rising", "edge": edge, "run": hold})
+    pulses = [Pulse(runner, f"{enable}_pulse_{stored}", enable, pin, stored, output) for stored in (0, 1)]
+    states = [{enable: 0, pin: 0, output: 0}, {enable: 0, pin: 1, output: 1}] + [
+        {enable: 1, pin: value, output: stored} for value in (0, 1) for stored in (0, 1)]
+
+    def nodesets(state):
+        if storage is None:
+            return {}
+        return {storage: 0.0 if state[output] else runner.vdd}
+
+    return {"arcs": arcs, "toggles": {pin: [transparent], enable: opening}, "constraints": constraints, "pulses": pulses,
+            "leakage": (states, nodesets), "latch": {"enable": f"!{enable}", "data_in": pin}, "clock": enable}
+
+
+def characterise_cell(root, cell, corner_name, corner, session, netlist):
+    runner = Runner(session, root, cell, corner_name, corner, netlist)
+    kind = runner.description["kind"]
+    plan = {"static": static_cell, "dynamic": dynamic_cell, "latch": latch_cell}[kind](runner)
+    cache = {}
+    arcs = measure_arcs(plan["arcs"], cache)
+    inputs = {}
+    for pin in runner.inputs:
+        rise, fall = capacitance(plan["toggles"][pin], pin, cache)
+        inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "clock": pin == plan.get("clock"), "constraints": []}
+    for item in plan["constraints"]:
+        table = constraint_table(item["run"], runner.where(item["run"].name, "constraint"))
+        inputs[item["pin"]]["constraints"].append({
+            "related_pin": item["related"], "timing_type": item["type"], "edge": item["edge"],
+            "index_1": list(CONSTRAINT_SLEWS), "index_2": list(CONSTRAINT_SLEWS),
+            "values": [[table[(first, second)] for second in CONSTRAINT_SLEWS] for first in CONSTRAINT_SLEWS],
+        })
+    if plan.get("pulses"):
+        enable = plan["clock"]
+        table = pulse_table(plan["pulses"], runner.where("pulse", "constraint"))
+        inputs[enable]["constraints"].append({
+            "related_pin": enable, "timing_type": "min_pulse_width", "edge": "fall_constraint",
+            "index_1": list(CONSTRAINT_SLEWS), "index_2": [], "values": [[table[slew] for slew in CONSTRAINT_SLEWS]],
+        })
+    states, nodesets = plan["leakage"]
+    return {
+        "name": cell,
+        "kind": kind,
+        "area": area(root, cell),
+        "functions": plan.get("functions", {}),
+        "latch": plan.get("latch"),
+        "inputs": inputs,
+        "outputs": runner.outputs,
+        "arcs": [
+            {"output": arc.output, "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.kind,
+             "when": arc.when, "index_1": arc.slews, "index_2": arc.loads, "tables": arc.tables}
+            for arc in arcs
+        ],
+        "leakage": leakage(runner, states, nodesets),
+    }
+
+
+def run_corner(root, cells, corner_name, kit_root, folder, netlists):
+    """One ngspice session, one thread, for every cell at one corner; writes results.json into folder."""
+    corner = corners(root)[corner_name]
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    session = Session(folder, kit_root)
+    try:
+        results = [characterise_cell(root, cell, corner_name, corner, session, netlists[cell]) for cell in cells]
+    finally:
+        session.close()
+    data = {"corner": corner_name, "conditions": corner, "cells": results, "transients": session.transients}
+    (folder / "results.json").write_text(json.dumps(data))
+    return data
+
+
+def _corner_job(arguments):
+    root, cells, corner_name, kit_root, folder, netlists = arguments
+    try:
+        return run_corner(root, cells, corner_name, kit_root, folder, netlists), None
+    except StrakelError as error:
+        return None, str(error)
+
+
+def characterise(root, cells, corner_names, kit_root):
+    import multiprocessing
+    import time
+
+    root = Path(root)
+    known = corners(root)
+    unknown = [name for name in corner_names if name not in known]
+    if unknown:
+        raise StrakelError(f"unknown corner {', '.join(unknown)}; known corners: {', '.join(known)}")
+    if "typ" not in corner_names:
+        raise StrakelError("the Verilog views take their delays from the typ corner, so typ must be characterised")
+    netlists = {cell: root / "build" / "extracted" / f"{cell}.spice" for cell in cells}
+    for cell in cells:
+        description(root, cell)
+        ports(netlists[cell], cell)
+        area(root, cell)
+    begin = time.monotonic()
+    jobs = [(root, cells, name, kit_root, root / "build" / "char" / name, netlists) for name in corner_names]
+    with multiprocessing.get_context("spawn").Pool(len(jobs)) as pool:
+        outcomes = pool.map(_corner_job, jobs)
+    errors = [error for _, error in outcomes if error]
+    if errors:
+        raise StrakelError(errors[0])
+    written = []
+    for data in (data for data, _ in outcomes):
+        folder = root / "build" / "lib" / data["corner"]
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in data["cells"]:
+            path = folder / f"{cell['name']}.lib"
+            path.write_text(liberty.write_library(cell, data["conditions"], f"build/extracted/{cell['name']}.spice"))
+            written.append(path)
+    verilog = root / "build" / "verilog"
+    verilog.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        source = f"lib/typ/{cell}.lib"
+        library = liberty.read(root / "build" / "lib" / "typ" / f"{cell}.lib")
+        body = (root / "cells" / cell / f"{cell}.v").read_text()
+        path = verilog / f"{cell}.v"
+        path.write_text(liberty.write_verilog(body, library, cell, POINT[0], POINT[1], source, CONSTRAINT_SLEWS[0]))
+        written.append(path)
+    transients = {data["corner"]: data["transients"] for data, _ in outcomes}
+    return written, transients, time.monotonic() - begin
