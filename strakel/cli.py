@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import layout, picture, pins, schematic, simulate, site, template
+from strakel import compare, layout, picture, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -102,6 +102,15 @@ def command_picture(arguments):
     return 0
 
 
+def command_compare(arguments):
+    corners = compare.corners(arguments.corner)
+    table = compare.rows(
+        arguments.cells, corners, arguments.kit, arguments.library, arguments.kit_only, arguments.candidates
+    )
+    print(compare.render(table))
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="strakel", description="dynamic comparator cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -128,6 +137,15 @@ def parser():
     image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")
     image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     image.set_defaults(handler=command_picture)
+
+    comparison = commands.add_parser("compare", help="compare each cell with its kit equivalent at 96.6 ps slew and 6 fF")
+    comparison.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default all four of the first wave)")
+    comparison.add_argument("--corner", default="typ,slow", help="comma-separated corners (default typ,slow)")
+    comparison.add_argument("--kit", default=None, help="folder of the kit Liberty (default the PDK's)")
+    comparison.add_argument("--library", default="lib", help="folder of our Liberty, CORNER/CELL.lib (default lib)")
+    comparison.add_argument("--kit-only", action="store_true", help="read only the kit, print our rows as pending")
+    comparison.add_argument("--candidates", action="store_true", help="print every kit equivalent considered")
+    comparison.set_defaults(handler=command_compare)
 
     sim = commands.add_parser("sim", help="simulate a block in Icarus and print the Table I rows")
     sim.add_argument("block", metavar="BLOCK", help="cmp8")

@@ -48,6 +48,7 @@ make lef      # copy the rebuilt LEF views into lef/ for a commit
 | `strakel check all` or `CELL...` | runs `signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit status through | nothing of its own |
 | `strakel picture all` or `CELL...` | draws build/gds/CELL.gds with KLayout and the kit's layer properties | doc/cells/CELL.png |
 | `strakel pins all` or `CELL...` | counts, for each signal pin of lef/CELL.lef, the Metal2 access columns at its worst placement (every offset of the 0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and flipped in x); exits non-zero when a pin has fewer than two | nothing |
+| `strakel compare [CELL...] [--corner typ,slow]` | reads, for each first-wave cell and corner, lib/CORNER/CELL.lib and the kit Liberty, and prints area, the slowest rise and fall arc, energy and leakage of the cell and of its kit equivalent at 96.6 ps input slew and 6 fF load as a reStructuredText table; `--kit-only` leaves lib/ unread and `--candidates` adds every kit equivalent considered | nothing |
 | `strakel sim cmp8 --a BITS --b BITS` | compiles the Verilog bodies and blocks/cmp8/cmp8.v in Icarus, runs one precharge and evaluate cycle, and prints the LT, Equal and EQ rows of Table I from bit 8 to bit 1, read from the named wires, with cmp8's lt and eq | build/sim/cmp8/ |
 
 signoff has no per-cell selection, so `strakel check CELL` checks that the named cells exist and then runs the drawn checks on the whole library.
@@ -79,7 +80,7 @@ A missing tool, kit file or cell stops a command with a one-line message and a n
 | lef/ | committed LEF views, held equal to the rebuilt ones by signoff's rebuilt check |
 | signoff/ | strakel.toml, the locked strakel.limits.toml and the pending list |
 | tests/ | pytest; cases/ holds inputs written for the tests, faults/ the planted faults |
-| doc/ | cell datasheets and the design-review table |
+| doc/ | cell datasheets, the comparison with the kit's cells and the design-review table |
 
 ## CI
 
