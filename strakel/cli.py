@@ -138,7 +138,7 @@ def parser():
     image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     image.set_defaults(handler=command_picture)
 
-    comparison = commands.add_parser("compare", help="compare each cell with its kit equivalent at 96.6 ps slew and 6 fF")
+    comparison = commands.add_parser("compare", help="compare each cell with its kit equivalent in Liberty")
     comparison.add_argument("cells", nargs="*", metavar="CELL", help="cell names (default all four of the first wave)")
     comparison.add_argument("--corner", default="typ,slow", help="comma-separated corners (default typ,slow)")
     comparison.add_argument("--kit", default=None, help="folder of the kit Liberty (default the PDK's)")

@@ -6,6 +6,7 @@ from pathlib import Path
 from strakel import liberty, template
 from strakel.errors import StrakelError
 
+# stated point
 SLEW = 96.6e-12
 LOAD = 6e-15
 CELLS = ("lbbit_1", "dor8_k2", "ckpd_4", "dlatn_1")
@@ -34,6 +35,17 @@ EQUIVALENTS = (
     ("dlatn_1", "dllr_1", "latch", "sg13g2_dllr_1", "D=D GATE_N=GN RESET_B=1 Q=Q Q_N=q_n"),
 )
 CHOSEN = {"lbbit_1": "xor2_nor2b", "dor8_k2": "nor4_nand2", "ckpd_4": "inv_4", "dlatn_1": "dllrq_1"}
+
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0,
+    "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0,
+    "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+}
 
 TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}
@@ -128,6 +140,15 @@ def units(library):
     )
 
 
+def check_thresholds(library):
+    for name, value in THRESHOLDS.items():
+        if number(library, name) != value:
+            found = library.attribute(name)
+            raise StrakelError(f"library ({library.name}) has {name} {found}, the comparison needs {value:g}")
+    if library.has("slew_derate_from_library") and number(library, "slew_derate_from_library") != 1.0:
+        raise StrakelError(f"library ({library.name}) has slew_derate_from_library other than 1")
+
+
 def number(group, name):
     value = group.attribute(name)
     try:
@@ -219,7 +240,9 @@ def kit_network(cell, equivalent, library):
     entries = [entry for entry in EQUIVALENTS if entry[0] == cell and entry[1] == equivalent]
     if not entries:
         raise StrakelError(f"no kit equivalent {equivalent} for {cell}")
-    return [Instance(name, library.child("cell", kit_cell), connections(text)) for _, _, name, kit_cell, text in entries]
+    return [
+        Instance(name, library.child("cell", kit_cell), connections(text)) for _, _, name, kit_cell, text in entries
+    ]
 
 
 def own_network(cell, library):
@@ -233,6 +256,7 @@ class Network:
         self.outputs = outputs
         self.library = library
         self.units = units(library)
+        check_thresholds(library)
         self.drivers = {}
         self.sinks = {}
         self.loads = {}
@@ -280,6 +304,8 @@ class Network:
                 if output.attribute("direction") != "output":
                     continue
                 target = instance.connections[output.name]
+
+                # an open output (sg13g2_dllr_1's Q_N) has no load inside any table, and no path goes on from it
                 if target not in self.sinks and target not in self.outputs:
                     continue
                 load = self.loads[target]

@@ -183,6 +183,23 @@ def test_missing_pin_or_table_fails(tmp_path, old, new, message):
     assert message in failure(tmp_path, ["ckpd_4", "--corner", "typ", "--kit", str(kit_folder(tmp_path))])
 
 
+@pytest.mark.parametrize("old, new", [
+    ("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 80.5;"),
+    ("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 19.5;"),
+    ("output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 50.5;"),
+    ("input_threshold_pct_fall : 50;", ""),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.6;"),
+])
+def test_other_thresholds_fail(tmp_path, old, new):
+    library = tmp_path / "lib" / "typ"
+    library.mkdir(parents=True)
+    text = (CASES / "compare_ckpd_4.lib").read_text()
+    assert old in text
+    (library / "ckpd_4.lib").write_text(text.replace(old, new))
+    message = failure(tmp_path, ["ckpd_4", "--corner", "typ", "--kit", str(kit_folder(tmp_path))])
+    assert old.split()[0] in message
+
+
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
     lambda text: text.replace('values ("0.042, 0.162"', 'values ("0.042, fast"'),

@@ -5,6 +5,15 @@ library (compare_order) {
   time_unit : "1ns";
   voltage_unit : "1V";
   nom_voltage : 1.2;
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 1;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
