@@ -68,8 +68,8 @@ x7 0 0 0 0 0 0 0 high pck z7 vdd7 0 dor8_k2
 cz7 z7 0 6f
 
 * f holds less charge than the default tolerance of 10 fC, which let the timestep run long while f charged, and
-* the samples up to 1 us came out as much as 3 times low at slow. The trapezoidal rule gave supply currents of the
-* wrong sign late in the precharge.
+* the samples up to 1 us came out as much as 3 times low at slow. The trapezoidal rule gave some samples after the
+* first few ns the wrong sign.
 .options method=gear chgtol=1e-18 reltol=1e-5 abstol=1e-15 vntol=1e-7
 .tran 10n 102.5u
 

@@ -266,6 +266,96 @@ Supply current in precharge, D0 high              typ     slow
 ``f`` 9 ns after PCK falls (V)                    0.820   0.728
 ================================================  ======  ======
 
+Contention
+----------
+
+In precharge with an input high, the foot is off and the high input only
+charges ``f`` from ``x``, so a footed gate draws leakage alone. The signoff
+bench benches/contention.sp holds that supply current to the plan's limit of
+1 uA. Each of the eight inputs is held high in its own copy of the cell, which
+draws from a supply and a 0 V sense source of its own. PCK is low at the start,
+so the bench's initial operating point is the settled precharge. An evaluate
+of 1.5 ns then discharges ``x`` and ``f`` through the high input, and PCK
+starts to fall at 2.5 ns into a precharge of 100 us. Times below are counted
+from the start of that falling ramp. The spec row ``contention`` judges the
+current 100 us after PCK falls, in every copy and at both corners.
+
+The figures were measured by ``signoff run signoff/strakel.toml --only
+spec,faults`` on commit fa30dab, on the netlist that the run extracted from
+the layout built at that commit (the cell's sources are those of d59a812).
+The samples of the decay are the bench's other prints in the same run's logs
+(build/signoff/strakel/spec/contention/typ and slow), and ``signoff sim
+signoff/strakel.toml contention`` prints the same values.
+
+=====================================================  ======  ======  ===========
+Supply current in precharge, one D high (nA)           typ     slow    Limit
+=====================================================  ======  ======  ===========
+1 ns after PCK falls                                   665     857
+10 ns after PCK falls                                  38.3    48.0
+100 ns after PCK falls                                 3.75    6.00
+1 us after PCK falls                                   0.575   2.30
+10 us after PCK falls                                  0.287   2.16
+100 us after PCK falls (spec row ``contention``)       0.282   2.16    at most 1000
+Initial operating point, the same state                0.282   2.16
+=====================================================  ======  ======  ===========
+
+The eight inputs give the same current to six digits at every sample,
+because each input lies between the same ``x`` and ``f`` nets with the same
+width while the others hold their gates at VSS. The bench keeps all eight so
+that a change to one input's path is still judged.
+
+``f`` first charges towards VDD less a threshold, and then ever more slowly
+through the input in weak inversion, so the current falls roughly as 1/t until
+it meets the leakage floor. At typ it stands 1.7 % above the floor 10 us after
+PCK falls. At slow the leakage is 7.6 times larger and the floor is reached
+within 10 us. The check bench's 671 and 866 nA at 1 ns (see Energy) are
+averages from 0.9 to 1.1 ns, while this bench samples the instant.
+
+The bench integrates with the Gear method and a charge tolerance of
+1e-18 C. With ngspice's default of 10 fC, which exceeds the charge on
+``f``, the timestep ran long while ``f`` charged and the samples up to 1 us
+came out as much as three times low at slow. In scratch runs the
+trapezoidal method gave some samples after the first few nanoseconds with the
+wrong sign. With the bench's settings the samples up to 1 us lie within 1 % of
+scratch runs whose timestep was held to 10 ps.
+
+The current 100 us after PCK falls was compared once with two other
+figures. The bench's initial operating point, a DC solution of the same
+state on the same netlist, agrees with it to within 0.001 % at both corners,
+so the decay is over. A hand calculation from the kit models' off currents
+accounts for the value. With an input high in precharge, ``x`` is at VDD and
+Z at VSS, so two devices are off across a large voltage: the output
+inverter's pMOS MIP, with VDD across it, and the foot MF, with the voltage of
+``f`` across it. ``f`` settles where the high input's current in weak
+inversion equals the foot's leakage, at 0.995 V typ and 0.873 V slow in a
+scratch operating point of the same state on the same netlist (the bench
+does not probe ``f``, which the planted fault below removes). The off
+currents per um of width are those of a single sg13_lv device with
+L = 0.13 um and VGS = 0 V, read from a scratch operating point of the kit
+models at each corner.
+
+==================================================  ======  ======
+Hand calculation                                    typ     slow
+==================================================  ======  ======
+pMOS off current, VDS = -VDD (pA/um)                42.0    390
+nMOS off current, VDS at ``f`` (pA/um)              20.4    153
+MIP, 3.42 um (pA)                                   143.8   1334
+MF, 5.46 um (pA)                                    111.3   835
+Sum (nA)                                            0.255   2.169
+Bench, 100 us after PCK falls (nA)                  0.282   2.159
+==================================================  ======  ======
+
+The sum lies 10 % under the bench at typ and 0.5 % over it at slow. It
+leaves out gate leakage, which the scratch operating point puts at 15 pA
+into PCK and 10 pA into the low inputs at typ (5 and 4 pA at slow), and the
+leakage of the reverse-biased junctions on ``x``.
+
+With the foot removed from the layout and the schematic (the planted fault
+``dor8_foot_removed``), the high input pulls ``x`` against the precharge
+pMOS. In a scratch operating point at typ ``x`` falls to 0.12 V, Z rises and
+the keeper turns off. The same signoff run's fault copy read 206 uA typ and
+118 uA slow, so spec row ``contention`` fails.
+
 Comparison with a static OR8
 ----------------------------
 
