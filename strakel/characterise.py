@@ -14,7 +14,9 @@ SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.18, 0.3)
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 POINT = (0.0966, 0.006)
-HALVINGS = 6
+HALVINGS = 5
+SCREEN_ABOVE = 2
+STEPS_PER_EDGE = 5
 WIDENINGS = 4
 RETRIES = 3
 BEND_PERCENT = 2.0
@@ -23,13 +25,14 @@ SLEW_SHARE = 0.6
 START = 0.1
 SETTLE = 0.6
 SETTLE_PER_PF = 25.0
-SHORT_SETTLE = 0.3
+SHORT_SETTLE = 0.2
 STEP_LEAST = 0.002
 STEP_FIRST = 0.003
 STEP_MOST = 0.05
 STEP_CONSTRAINT = 0.02
-CONSTRAINT_SETTLE = 1.0
-BRACKET_MARGIN = 0.02
+CONSTRAINT_SETTLE = 0.5
+BRACKET_MARGIN = 0.015
+GLITCH_SHARE = 0.45
 ESCAPE = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = ("timestep too small", "simulation(s) aborted", "doanalyses", "singular matrix", "no such", "unknown", "fatal")
@@ -175,9 +178,10 @@ class Session:
 class Fixture:
     """One circuit around the cell, loaded once into the session and run at many points."""
 
-    def __init__(self, runner, name, waveforms, parameters, nodesets=None):
+    def __init__(self, runner, name, waveforms, nodesets=None):
         self.runner = runner
         self.name = name
+        self.waveforms = waveforms
         corner = runner.corner
         cell = runner.cell
         lines = [
@@ -185,11 +189,11 @@ class Fixture:
             f".lib cornerMOSlv.lib {corner['section']}",
             f".temp {corner['temperature']:g}",
             f".include {runner.netlist}",
-            f".param vdd={corner['vdd']:g} load=1f " + " ".join(f"{key}=1n" for key in parameters),
-            "vsupply supply 0 {vdd}",
+            f"vsupply supply 0 {corner['vdd']:g}",
         ]
         for pin in runner.inputs:
-            lines.append(f"v{pin.lower()} n_{pin.lower()} 0 {waveforms.get(pin, '0')}")
+            start = waveforms[pin][0] if pin in waveforms else 0
+            lines.append(f"v{pin.lower()} n_{pin.lower()} 0 pwl(0 {start * corner['vdd']:g})")
         nodes = []
         for port in runner.ports:
             if port in ("VDD",):
@@ -200,7 +204,7 @@ class Fixture:
                 nodes.append(f"n_{port.lower()}")
         lines.append(f"x1 {' '.join(nodes)} {cell}")
         for pin in runner.outputs:
-            lines.append(f"c{pin.lower()} n_{pin.lower()} 0 {{load}}")
+            lines.append(f"c{pin.lower()} n_{pin.lower()} 0 1f")
         for node, value in (nodesets or {}).items():
             lines.append(f".nodeset v(x1.{node})={value:g}")
         lines.append(".end")
@@ -218,18 +222,23 @@ class Fixture:
             self.runner.current = self
 
 
-def level(value, vdd):
-    return "{vdd}" if value else "0"
-
-
 def pwl(start, edges):
-    """edges: (time parameter, ramp parameter, new level); each edge is centred on its time parameter."""
-    points = ["0", level(start, 1)]
+    """edges: (time key, ramp key, new level); each edge is centred on its time."""
+    return (start, tuple(edges))
+
+
+def pwl_points(waveform, values, vdd, where):
+    start, edges = waveform
+    edges = sorted(edges, key=lambda edge: values[edge[0]])
+    points = [(0.0, start * vdd)]
     current = start
     for time, ramp, value in edges:
-        points += [f"{{{time}-{ramp}/2}}", level(current, 1), f"{{{time}+{ramp}/2}}", level(value, 1)]
+        begin, end = values[time] - values[ramp] / 2, values[time] + values[ramp] / 2
+        if begin <= points[-1][0]:
+            raise StrakelError(f"{where}: the edges of an input overlap at {begin:.4g} ns")
+        points += [(begin, current * vdd), (end, value * vdd)]
         current = value
-    return "pwl(" + " ".join(points) + ")"
+    return " ".join(f"{time:.6g}n {voltage:.6g}" for time, voltage in points)
 
 
 class Runner:
@@ -267,10 +276,11 @@ class Runner:
     def transient(self, fixture, values, stop, measures, where, needed, step):
         """Runs one transient and returns the measures; measures is a list of (name, ngspice meas text)."""
         fixture.load()
-        lines = [f"alterparam {key}={value:.6g}n" for key, value in values.items() if key != "load"]
+        lines = [f"alter @v{pin.lower()}[pwl] = [ {pwl_points(waveform, values, self.vdd, where)} ]"
+                 for pin, waveform in fixture.waveforms.items() if waveform[1]]
         if "load" in values:
-            lines.append(f"alterparam load={values['load']:.6g}p")
-        lines += ["reset", f"tran {step:.4g}n {stop + 0.05 + 0.3719 * step:.6g}n"]
+            lines += [f"alter c{pin.lower()} c={values['load']:.6g}p" for pin in self.outputs]
+        lines.append(f"tran {step:.4g}n {stop + 0.05 + 0.3719 * step:.6g}n")
         lines += [f"meas tran {name} {text}" for name, text in measures]
         lines += [f"print {name}" for name, _ in measures]
         lines.append("destroy all")
@@ -285,7 +295,7 @@ class Runner:
         """Power drawn from every source at the operating point, in W."""
         fixture.load()
         sources = ["vsupply"] + [f"v{pin.lower()}" for pin, value in levels.items() if value]
-        output = self.session.command(["reset", "op"] + [f"print -i({source})" for source in sources] + ["destroy all"])
+        output = self.session.command(["op"] + [f"print -i({source})" for source in sources] + ["destroy all"])
         check_output(output, where)
         currents = {}
         for line in output:
@@ -339,16 +349,17 @@ def pace(ramp, load, hint):
     """Settling time and largest time step in ns, from the edges seen at the previous, smaller load."""
     if hint is None:
         return SETTLE + SETTLE_PER_PF * load, min(max(ramp / 10, STEP_LEAST), STEP_FIRST)
-    previous_load, delay, slew = hint
+    previous_load, delay, slew, fastest = hint
     scale = max(load / previous_load, 1.0)
     settle = SHORT_SETTLE + 1.2 * abs(delay) + 2 * slew * scale
-    step = min(max(min(ramp, slew) / 8, STEP_LEAST), STEP_MOST)
+    step = min(max(min(ramp, fastest) / STEPS_PER_EDGE, STEP_LEAST), STEP_MOST)
     return settle, step
 
 
 def edge_hint(load, result):
     edges = [edge for output in result["edges"].values() for edge in output.values()]
-    return load, max(edge["delay"] for edge in edges) * 1e9, max(edge["slew"] for edge in edges) * 1e9
+    slews = [edge["slew"] * 1e9 for edge in edges]
+    return load, max(edge["delay"] for edge in edges) * 1e9, max(slews), min(slews)
 
 
 def slowest(states, delay_key, slew_key):
@@ -416,7 +427,7 @@ class Toggle:
             preset_pin, preset_start = preset
             waveforms[preset_pin] = pwl(preset_start, [("e0", "ramp2", 1 - preset_start)])
         self.preset = preset
-        self.fixture = Fixture(runner, name, waveforms, ["ramp", "ramp2", "e0", "e1", "e2"], nodesets)
+        self.fixture = Fixture(runner, name, waveforms, nodesets)
 
     def run(self, slew, load, hint=None):
         runner = self.runner
@@ -474,16 +485,6 @@ def settled_at(value, high, vdd):
     return value > 0.98 * vdd if high else value < 0.02 * vdd
 
 
-def run_grid(run, slews=SLEWS, loads=LOADS):
-    results = {}
-    for slew in slews:
-        hint = None
-        for load in sorted(loads):
-            results[(slew, load)] = run(slew, load, hint)
-            hint = edge_hint(load, results[(slew, load)])
-    return results
-
-
 class Sequence:
     """A fixed sequence of edges on several pins; one edge of the indexed pin is measured against one output edge."""
 
@@ -499,8 +500,7 @@ class Sequence:
         for pin, level_value in start.items():
             own = [(f"e{number}", ramp, value) for number, (name_, value, ramp) in enumerate(edges) if name_ == pin]
             waveforms[pin] = pwl(level_value, own)
-        parameters = ["ramp", "ramp2"] + [f"e{number}" for number in range(len(edges))]
-        self.fixture = Fixture(runner, name, waveforms, parameters, nodesets)
+        self.fixture = Fixture(runner, name, waveforms, nodesets)
 
     def times(self, ramp, ramp2, settle):
         times = []
@@ -567,10 +567,8 @@ class Constraint:
             for number, (other, new, parameter) in enumerate(extra):
                 if other == pin:
                     own.append((f"extra{number}", parameter, new))
-            own.sort(key=lambda item: item[0])
             waveforms[pin] = pwl(value, own)
-        parameters = ["ramp", "ramp2", "edata", "eclock"] + [f"extra{number}" for number in range(len(extra))]
-        self.fixture = Fixture(runner, name, waveforms, parameters, nodesets)
+        self.fixture = Fixture(runner, name, waveforms, nodesets)
 
     def works(self, value, data_slew, clock_slew):
         runner = self.runner
@@ -592,32 +590,37 @@ class Constraint:
         stop = last + CONSTRAINT_SETTLE
         node = f"n_{self.output.lower()}"
         measures = [("q", f"find v({node}) at={stop:.6g}n"),
-                    ("peak", f"{'max' if not self.expected else 'min'} v({node}) from={eclock - ramp2 / 2:.6g}n to={stop:.6g}n")]
+                    ("peak", f"{'max' if not self.expected else 'min'} v({node}) from={min(edata - ramp / 2, eclock - ramp2 / 2):.6g}n to={stop:.6g}n")]
         where = runner.where(self.name, f"{value * 1000:.1f} ps, data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
-        step = min(max(min(ramp, ramp2) / 8, STEP_LEAST), STEP_CONSTRAINT)
+        step = min(max(min(ramp, ramp2) / STEPS_PER_EDGE, STEP_LEAST), STEP_CONSTRAINT)
         results, missing = runner.transient(self.fixture, values, stop, measures, where, ["q", "peak"], step)
         if missing:
             raise StrakelError(f"{where}: measure {', '.join(missing)} missing")
         if self.expected:
-            return results["q"] > 0.9 * vdd and results["peak"] > 0.1 * vdd if self.glitch else results["q"] > 0.9 * vdd
-        return results["q"] < 0.1 * vdd and (results["peak"] < 0.5 * vdd if self.glitch else True)
+            return results["q"] > 0.9 * vdd and (results["peak"] > (1 - GLITCH_SHARE) * vdd if self.glitch else True)
+        return results["q"] < 0.1 * vdd and (results["peak"] < GLITCH_SHARE * vdd if self.glitch else True)
 
 
-def constraint_table(constraint, where, data_slews=CONSTRAINT_SLEWS, clock_slews=CONSTRAINT_SLEWS):
+def constraint_table(constraint, where, data_slews=None, clock_slews=None):
+    """Each point starts from the value of its neighbour, moved by the change in the half ramps."""
+    data_slews = data_slews or CONSTRAINT_SLEWS
+    clock_slews = clock_slews or CONSTRAINT_SLEWS
     table = {}
-    previous = None
     for data_slew in data_slews:
         for clock_slew in clock_slews:
-            if previous is None:
-                low, high = -(data_slew + clock_slew) / SLEW_SHARE - 0.1, (data_slew + clock_slew) / SLEW_SHARE + 0.3
+            neighbours = [(other_data, other_clock) for other_data, other_clock in table
+                          if other_data == data_slew or (other_clock == clock_slew and other_data < data_slew)]
+            if not neighbours:
+                reach = (data_slew + clock_slew) / SLEW_SHARE
+                low, high = -reach - 0.1, reach + 0.3
             else:
-                margin = BRACKET_MARGIN + 0.25 * abs(previous[1] - previous[0])
-                low, high = previous[2] - margin, previous[2] + margin
-            value, bracket = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
-                                    where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
+                other_data, other_clock = neighbours[-1]
+                shift = (abs(data_slew - other_data) + abs(clock_slew - other_clock)) / SLEW_SHARE / 2
+                centre = table[(other_data, other_clock)]
+                low, high = centre - shift - BRACKET_MARGIN, centre + shift + BRACKET_MARGIN
+            value, _ = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
+                              where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
             table[(data_slew, clock_slew)] = value
-            previous = (bracket[0], bracket[1], value)
-        previous = (0.0, 0.0, table[(data_slew, clock_slews[0])])
     return table
 
 
@@ -649,17 +652,43 @@ class Arc:
         self.edges = edges
 
 
+def screened(arc, cache, slews, loads):
+    """Of an arc's states, those that are slowest on some edge at the stated point or a corner of the grid."""
+    if len(arc.runs) <= SCREEN_ABOVE:
+        return arc.runs
+    points = [POINT] + [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])]
+    for run in arc.runs:
+        cache.setdefault(id(run), {})
+        for slew, load in points:
+            run_point(run, cache[id(run)], slew, load)
+    kept = set()
+    for slew, load in points:
+        for edge in arc.edges:
+            kept.add(slowest(states_at(arc, cache, slew, load, edge), "delay", "slew")[0])
+    return [run for run in arc.runs if run.name in kept]
+
+
 def measure_arcs(arcs, cache):
-    """Runs every state of every arc on the grid, adds points where a table bends, and keeps the slowest state."""
+    """Runs the slowest states of every arc on the grid, adds points where a table bends, and keeps the slowest."""
     for arc in arcs:
         slews, loads = list(SLEWS), list(LOADS)
+        arc.screened = [run.name for run in arc.runs]
+        arc.runs = screened(arc, cache, slews, loads)
         for run in arc.runs:
-            if id(run) not in cache:
-                cache[id(run)] = run_grid(run.run, slews, loads)
+            grid = cache.setdefault(id(run), {})
+            for slew in slews:
+                for load in sorted(loads):
+                    run_point(run, grid, slew, load)
 
         def worst(slew, load, edge):
             return slowest(states_at(arc, cache, slew, load, edge), "delay", "slew")[1]
 
+        for run in arc.runs:
+            grid = cache[id(run)]
+            for first, second in itertools.pairwise(slews):
+                run_point(run, grid, (first + second) / 2, POINT[1])
+            for first, second in itertools.pairwise(loads):
+                run_point(run, grid, POINT[0], (first + second) / 2)
         extra_slews, extra_loads = [], []
         for edge in arc.edges:
             along_slew = [(worst(first, POINT[1], edge), worst((first + second) / 2, POINT[1], edge), worst(second, POINT[1], edge))
@@ -668,8 +697,12 @@ def measure_arcs(arcs, cache):
                           for first, second in itertools.pairwise(loads)]
             extra_slews += bends(slews, along_slew)
             extra_loads += bends(loads, along_load)
-        arc.slews = sorted(set(slews) | {round(value, 6) for value in extra_slews})
-        arc.loads = sorted(set(loads) | {round(value, 6) for value in extra_loads})
+        arc.slews = sorted(set(slews) | set(extra_slews))
+        arc.loads = sorted(set(loads) | set(extra_loads))
+        for run in arc.runs:
+            for first in arc.slews:
+                for second in arc.loads:
+                    run_point(run, cache[id(run)], first, second)
         arc.tables = {}
         for edge in arc.edges:
             delay, slew, power = [], [], []
@@ -691,12 +724,19 @@ def measure_arcs(arcs, cache):
     return arcs
 
 
+def run_point(run, grid, slew, load):
+    if (slew, load) not in grid:
+        smaller = [other for (first, other) in grid if first == slew and other < load]
+        hint = edge_hint(max(smaller), grid[(slew, max(smaller))]) if smaller else None
+        grid[(slew, load)] = run.run(slew, load, hint)
+    return grid[(slew, load)]
+
+
 def states_at(arc, cache, slew, load, edge):
     states = []
     for run in arc.runs:
         grid = cache[id(run)]
-        if (slew, load) not in grid:
-            grid[(slew, load)] = run.run(slew, load, None)
+        run_point(run, grid, slew, load)
         edges = grid[(slew, load)]["edges"][arc.output]
         if edge in edges:
             states.append((run.name, edges[edge]))
@@ -723,7 +763,7 @@ def leakage(runner, states, nodesets):
     results = []
     for number, state in enumerate(states):
         waveforms = {pin: pwl(value, []) for pin, value in state.items() if pin in runner.inputs}
-        fixture = Fixture(runner, f"leakage{number}", waveforms, [], nodesets(state))
+        fixture = Fixture(runner, f"leakage{number}", waveforms, nodesets(state))
         levels = {pin: value for pin, value in state.items() if pin in runner.inputs}
         power = runner.operating_point(fixture, runner.where(f"leakage {liberty.state_text(state)}", "dc"), levels)
         results.append((liberty.state_text(state), power * 1e12))
@@ -742,7 +782,7 @@ class Pulse:
             pin: pwl(0, [("eclose", "ramp2", 1), ("eopen", "ramp", 0), ("eshut", "ramp", 1)]),
             data: pwl(stored, [("edata", "ramp2", 1 - stored)]),
         }
-        self.fixture = Fixture(runner, name, waveforms, ["ramp", "ramp2", "eclose", "edata", "eopen", "eshut"])
+        self.fixture = Fixture(runner, name, waveforms)
 
     def works(self, width, slew, _unused=None):
         runner = self.runner
@@ -757,14 +797,15 @@ class Pulse:
         values = {"ramp": ramp, "ramp2": ramp2, "eclose": eclose, "edata": edata, "eopen": eopen, "eshut": eshut}
         node = f"n_{self.output.lower()}"
         where = runner.where(self.name, f"{width * 1000:.1f} ps, slew {slew:g} ns")
-        step = min(max(ramp / 8, STEP_LEAST), STEP_CONSTRAINT)
+        step = min(max(ramp / STEPS_PER_EDGE, STEP_LEAST), STEP_CONSTRAINT)
         results, missing = runner.transient(self.fixture, values, stop, [("q", f"find v({node}) at={stop:.6g}n")], where, ["q"], step)
         if missing:
             raise StrakelError(f"{where}: measure q missing")
         return results["q"] > 0.9 * vdd if not self.stored else results["q"] < 0.1 * vdd
 
 
-def pulse_table(pulses, where, slews=CONSTRAINT_SLEWS):
+def pulse_table(pulses, where, slews=None):
+    slews = slews or CONSTRAINT_SLEWS
     table = {}
     for slew in slews:
         widest = 0.0
@@ -818,12 +859,18 @@ def dynamic_cell(runner):
     inputs = [pin for pin in runner.inputs if pin != clock]
     keeper = data.get("keeper_node")
     arcs, toggles, constraints = [], {clock: []}, []
-    evaluate = []
+    # evaluation is slowest with one input high and precharge with all of them, so each has its own group
+    single, states = [], []
     for pin in inputs:
         state = {other: int(other == pin) for other in inputs}
-        evaluate.append(Toggle(runner, f"{clock}_{pin}", clock, 0, state, {output: True}))
-    toggles[clock] = evaluate
-    arcs.append(Arc(output, clock, "positive_unate", "combinational", None, evaluate))
+        single.append(Toggle(runner, f"{clock}_{pin}", clock, 0, state, {output: True}))
+        states.append(state)
+    every = {pin: 1 for pin in inputs}
+    full = Toggle(runner, f"{clock}_all", clock, 0, every, {output: True})
+    toggles[clock] = single + [full]
+    arcs.append(Arc(output, clock, "positive_unate", "combinational",
+                    "|".join(f"({liberty.state_text(state)})" for state in states), single))
+    arcs.append(Arc(output, clock, "positive_unate", "combinational", liberty.state_text(every), [full]))
     for pin in inputs:
         start = {clock: 0, **{other: 0 for other in inputs}}
         edges = [(clock, 1, "ramp2"), (pin, 1, "ramp"), (clock, 0, "ramp2"), (pin, 0, "ramp2")]
@@ -861,7 +908,7 @@ def latch_cell(runner):
         setup = Constraint(runner, f"{pin}_setup_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), False,
                            output, value, extra=[(pin, 1 - value, "ramp")])
         hold = Constraint(runner, f"{pin}_hold_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), True,
-                          output, 1 - value)
+                          output, 1 - value, glitch=True)
         constraints.append({"pin": pin, "related": enable, "type": "setup_rising", "edge": edge, "run": setup})
         constraints.append({"pin": pin, "related": enable, "type": "hold_rising", "edge": edge, "run": hold})
     pulses = [Pulse(runner, f"{enable}_pulse_{stored}", enable, pin, stored, output) for stored in (0, 1)]

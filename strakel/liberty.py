@@ -451,11 +451,14 @@ def write_library(cell, corner, source):
             lines.append("      clock : true;")
         lines += [f"      capacitance : {_number((rise + fall) / 2)};", f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};", "      max_transition : 2.5074;"]
+        groups = {}
         for constraint in data["constraints"]:
-            lines += ["      timing () {", f'        related_pin : "{constraint["related_pin"]}";',
-                      f"        timing_type : {constraint['timing_type']};"]
-            template = "width_template" if not constraint["index_2"] else "constraint_template"
-            _table(lines, 8, constraint["edge"], template, constraint["index_1"], constraint["index_2"], constraint["values"])
+            groups.setdefault((constraint["related_pin"], constraint["timing_type"]), []).append(constraint)
+        for (related, kind), members in groups.items():
+            lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+            for constraint in sorted(members, key=lambda item: item["edge"], reverse=True):
+                template = "width_template" if not constraint["index_2"] else "constraint_template"
+                _table(lines, 8, constraint["edge"], template, constraint["index_1"], constraint["index_2"], constraint["values"])
             lines.append("      }")
         lines.append("    }")
     lines += ["  }", "}"]

@@ -36,9 +36,10 @@ signoff is a tool this project needs and does not contain. Only a run whose last
 ## Commands
 
 ```
-make          # set-up, strakel template, strakel build all, signoff run
-make test     # the same build, then pytest, then signoff run signoff/strakel.toml whole
+make          # set-up, strakel template, strakel build all, signoff extract, strakel char, signoff run
+make test     # the same build and characterisation, then pytest, then signoff run signoff/strakel.toml whole
 make lef      # copy the rebuilt LEF views into lef/ for a commit
+make views    # characterise, then copy build/lib and build/verilog into lib/ and verilog/ for a commit
 ```
 
 | Command | Does | Writes |
@@ -48,6 +49,7 @@ make lef      # copy the rebuilt LEF views into lef/ for a commit
 | `strakel check all` or `CELL...` | runs `signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit status through | nothing of its own |
 | `strakel picture all` or `CELL...` | draws build/gds/CELL.gds with KLayout and the kit's layer properties | doc/cells/CELL.png |
 | `strakel pins all` or `CELL...` | counts, for each signal pin of lef/CELL.lef, the Metal2 access columns at its worst placement (every offset of the 0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and flipped in x); exits non-zero when a pin has fewer than two | nothing |
+| `strakel char [CELL...] [--corner typ,slow]` | simulates the netlists that `signoff extract` wrote (build/extracted/CELL.spice) with the kit's models, one ngspice session in one thread per corner, the corners side by side, and writes whole Liberty libraries and the Verilog views with their specify blocks; prints the transient count of each corner and the wall time | build/lib/CORNER/CELL.lib, build/verilog/CELL.v, build/char/CORNER/ |
 | `strakel compare [CELL...] [--corner typ,slow]` | reads, for each first-wave cell and corner, lib/CORNER/CELL.lib and the kit Liberty, and prints area, the slowest rise and fall arc, energy and leakage of the cell and of its kit equivalent at 96.6 ps input slew and 6 fF load as a reStructuredText table; `--kit-only` leaves lib/ unread and `--candidates` adds every kit equivalent considered | nothing |
 | `strakel sim cmp8 --a BITS --b BITS` | compiles the Verilog bodies and blocks/cmp8/cmp8.v in Icarus, runs one precharge and evaluate cycle, and prints the LT, Equal and EQ rows of Table I from bit 8 to bit 1, read from the named wires, with cmp8's lt and eq | build/sim/cmp8/ |
 
@@ -65,7 +67,26 @@ EQ 11110000
 lt 1 eq 0
 ```
 
-Until `strakel char` writes verilog/NAME.v with its specify block, signoff's logic check reads the written bodies cells/NAME/NAME.v.
+## Characterisation
+
+`strakel char` takes each cell's kind and function from cells/NAME/char.toml and its ports from the extracted netlist. Every input is a straight ramp whose 20 to 80 % time is the table's slew, delays are taken from 50 % to 50 % and slews from 20 to 80 % of the corner's supply, as the Liberty header states. Corners come from signoff/strakel.limits.toml (typ: tt, 1.20 V, 25 C; slow: ss, 1.08 V, 125 C).
+
+| Setting | Value |
+|---|---|
+| delay and energy grid | slews 0.0186, 0.0966, 0.3294, 1.263, 2.5074 ns; loads 0.001, 0.006, 0.0234, 0.0648, 0.18, 0.3 pF (kit index values, with 0.006 pF for the specify point) |
+| extra points | the midpoint of each interval along the slews at 0.006 pF and along the loads at 0.0966 ns is simulated; where the worst delay there lies more than 2 % and 1 ps off the straight line, the midpoint joins the index |
+| side states | every state of the other inputs that makes the output follow the input; a table takes, at each point, the slowest state on that edge, and its slew and energy go with it; an arc with more than two states is first run at the stated point and the four grid corners, and only the states that are slowest at one of them are run on the whole grid |
+| non-unate inputs | one timing group for each sense, with a `when` that lists its states |
+| constraint grid | 0.0186, 0.51636, 1.263, 2.5074 ns on both pins (the kit's 4 x 4 template) |
+| constraint search | from the neighbouring grid point's value, widened by half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 5 halvings |
+| setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under half the supply and ends under 10 % |
+| setup and hold of dlatn_1 | D against GN rising, both edges of D; the cell works when Q ends within 10 % of the stored value |
+| pulse width of dlatn_1 | GN low, both stored values, never shorter than the full GN ramp |
+| internal energy | supply energy over the edge's window, less the leakage at the window's end and C V^2 of every load that rose |
+| pin capacitance | input charge over the swing at 0.0966 ns and 0.006 pF, the largest over the runs that toggle the pin |
+| leakage | power of every source at the operating point of each listed state; a stored level is set with `.nodeset` |
+
+verilog/NAME.v is the written body with a specify block whose delays are the typ Liberty's entries at 0.0966 ns and 0.006 pF, and whose setup, hold and width checks are its entries at 0.0186 ns on both pins. Each line names the entry it claims, and `liberty.check_specify` compares them.
 
 A missing tool, kit file or cell stops a command with a one-line message and a non-zero exit, and leaves nothing half written in tech/, lef/ or build/.
 
