@@ -39,7 +39,7 @@ signoff is a tool this project needs and does not contain. Only a run whose last
 make          # set-up, strakel template, strakel build all, signoff extract, strakel char, signoff run
 make test     # the same build and characterisation, then pytest, then signoff run signoff/strakel.toml whole
 make lef      # copy the rebuilt LEF views into lef/ for a commit
-make views    # characterise, then copy build/lib and build/verilog into lib/ and verilog/ for a commit
+make views    # copy the characterised build/lib and build/verilog into lib/ and verilog/ for a commit
 ```
 
 | Command | Does | Writes |
@@ -79,8 +79,9 @@ lt 1 eq 0
 | non-unate inputs | one timing group for each sense, with a `when` that lists its states |
 | constraint grid | 0.0186, 0.51636, 1.263, 2.5074 ns on both pins (the kit's 4 x 4 template) |
 | constraint search | from the neighbouring grid point's value, widened by half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 5 halvings |
-| setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under half the supply and ends under 10 % |
-| setup and hold of dlatn_1 | D against GN rising, both edges of D; the cell works when Q ends within 10 % of the stored value |
+| setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under 45 % of the supply and ends under 10 % |
+| setup and hold of dlatn_1 | D against GN rising, both edges of D; the cell works when Q ends within 10 % of the value it must store, and, for hold, never moves more than 45 % of the swing towards the new data |
+| dor8_k2 PCK to Z | two timing groups: one whose `when` lists the eight states with one D high (evaluation is slowest there) and one with every D high (precharge is slowest there) |
 | pulse width of dlatn_1 | GN low, both stored values, never shorter than the full GN ramp |
 | internal energy | supply energy over the edge's window, less the leakage at the window's end and C V^2 of every load that rose |
 | pin capacitance | input charge over the swing at 0.0966 ns and 0.006 pF, the largest over the runs that toggle the pin |
