@@ -132,30 +132,50 @@ its datasheet lists apart as clock energy, and the kit latch's GATE_N pin.
 Cell table
 ----------
 
-The strakel rows are pending until ``strakel char`` writes lib/typ and
-lib/slow. The kit rows were printed by ``strakel compare --kit-only`` on
-commit a1437d8, with the kit Liberty of revision 0.1.4.
+The strakel rows read lib/typ and lib/slow as written by ``strakel char`` on
+commit b10a5a6 and committed at 776fe91. The table was printed by
+``strakel compare`` on commit 776fe91, with the kit Liberty of revision 0.1.4.
+A ``when`` that lists more than two states is named by its count.
 
-=======  ======  ==============  ==========  =========  =====================  =========  =====================  ===========  ============
-Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc               Fall (ps)  Fall arc               Energy (fJ)  Leakage (nW)
-=======  ======  ==============  ==========  =========  =====================  =========  =====================  ===========  ============
-lbbit_1  typ     strakel         pending     pending    pending                pending    pending                pending      pending
-lbbit_1  typ     kit xor2_nor2b  38.102      190.1      A fall to EQO when !B  163.2      A rise to EQO when !B  31.9         0.479
-dor8_k2  typ     strakel         pending     pending    pending                pending    pending                pending      pending
-dor8_k2  typ     kit nor4_nand2  29.030      120.6      D4 rise to Z           252.2      D4 fall to Z           31.2         0.281
-ckpd_4   typ     strakel         pending     pending    pending                pending    pending                pending      pending
-ckpd_4   typ     kit inv_4       10.886      36.2       CK fall to PCK         36.6       CK rise to PCK         18.8         0.252
-dlatn_1  typ     strakel         pending     pending    pending                pending    pending                pending      pending
-dlatn_1  typ     kit dllrq_1     29.030      260.9      GN fall to Q           209.9      D fall to Q            15.3         0.397
-lbbit_1  slow    strakel         pending     pending    pending                pending    pending                pending      pending
-lbbit_1  slow    kit xor2_nor2b  38.102      283.7      A fall to EQO when !B  242.6      B rise to EQO when !A  25.6         2.221
-dor8_k2  slow    strakel         pending     pending    pending                pending    pending                pending      pending
-dor8_k2  slow    kit nor4_nand2  29.030      169.9      D4 rise to Z           383.9      D4 fall to Z           24.9         1.212
-ckpd_4   slow    strakel         pending     pending    pending                pending    pending                pending      pending
-ckpd_4   slow    kit inv_4       10.886      51.2       CK fall to PCK         50.6       CK rise to PCK         14.8         1.226
-dlatn_1  slow    strakel         pending     pending    pending                pending    pending                pending      pending
-dlatn_1  slow    kit dllrq_1     29.030      390.3      GN fall to Q           315.3      D fall to Q            12.7         1.837
-=======  ======  ==============  ==========  =========  =====================  =========  =====================  ===========  ============
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+lbbit_1  typ     strakel         47.174      243.5      B fall to EQO when (!A&EQI)         247.6      B rise to EQO when (!A&EQI)                 35.7         0.525
+lbbit_1  typ     kit xor2_nor2b  38.102      190.1      A fall to EQO when !B               163.2      A rise to EQO when !B                       31.9         0.479
+dor8_k2  typ     strakel         54.432      98.4       D5 rise to Z                        261.3      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  62.8         0.410
+dor8_k2  typ     kit nor4_nand2  29.030      120.6      D4 rise to Z                        252.2      D4 fall to Z                                31.2         0.281
+ckpd_4   typ     strakel         14.515      41.2       CK fall to PCK                      38.6       CK rise to PCK                              21.3         0.263
+ckpd_4   typ     kit inv_4       10.886      36.2       CK fall to PCK                      36.6       CK rise to PCK                              18.8         0.252
+dlatn_1  typ     strakel         25.402      158.8      GN fall to Q                        141.3      D fall to Q                                 39.2         0.195
+dlatn_1  typ     kit dllrq_1     29.030      260.9      GN fall to Q                        209.9      D fall to Q                                 15.3         0.397
+lbbit_1  slow    strakel         47.174      376.2      B fall to EQO when (!A&EQI)         379.7      B rise to EQO when (!A&EQI)                 28.9         2.736
+lbbit_1  slow    kit xor2_nor2b  38.102      283.7      A fall to EQO when !B               242.6      B rise to EQO when !A                       25.6         2.221
+dor8_k2  slow    strakel         54.432      136.3      PCK rise to Z when one of 8 states  395.6      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  48.6         2.117
+dor8_k2  slow    kit nor4_nand2  29.030      169.9      D4 rise to Z                        383.9      D4 fall to Z                                24.9         1.212
+ckpd_4   slow    strakel         14.515      56.3       CK fall to PCK                      52.4       CK rise to PCK                              17.1         1.364
+ckpd_4   slow    kit inv_4       10.886      51.2       CK fall to PCK                      50.6       CK rise to PCK                              14.8         1.226
+dlatn_1  slow    strakel         25.402      235.5      GN fall to Q                        210.1      D fall to Q                                 31.6         1.023
+dlatn_1  slow    kit dllrq_1     29.030      390.3      GN fall to Q                        315.3      D fall to Q                                 12.7         1.837
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+
+Only dlatn_1 beats its kit equivalent on delay and area at both corners. It
+opens 102 ps (typ) and 155 ps (slow) sooner than sg13g2_dllrq_1 with its
+reset held inactive, is 13 % smaller and leaks 51 % less at typ and 44 % less at slow. Its energy is
+2.6 times the kit's by this definition, because its GN to Q arcs carry the
+energy of its own clock inverter while the kit latch books that in its
+GATE_N pin.
+
+dor8_k2 evaluates 22 ps (typ) and 34 ps (slow) sooner than the static OR8 on
+its slowest input, and precharges in the other phase of the clock, so its
+slower fall (PCK falling, 261 ps typ with every input high) stands against a
+half period, not against the evaluate path. It is 1.9 times the area of the
+two sg13g2_nor4_1 and one sg13g2_nand2_1 and takes twice their energy.
+
+lbbit_1 is slower than its equivalent by 53 ps rising and 84 ps falling at
+typ, 24 % larger and takes 12 % more energy, and ckpd_4 is 5 ps slower than
+sg13g2_inv_4 into 6 fF, 33 % larger and takes 13 % more energy. Both misses
+stand in signoff/pending (plan:lbbit_1:delay, plan:lbbit_1:kit,
+plan:ckpd_4:kit).
 
 The arcs of the lbbit_1 equivalent need EQI high and the other data input
 low, the state in which sg13g2_xor2_1 passes the edge without inversion. The

@@ -15,6 +15,7 @@ LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.18, 0.3)
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 POINT = (0.0966, 0.006)
 HALVINGS = 5
+FIRST_HALVINGS = 8
 SCREEN_ABOVE = 2
 STEPS_PER_EDGE = 5
 WIDENINGS = 4
@@ -610,16 +611,18 @@ def constraint_table(constraint, where, data_slews=None, clock_slews=None):
         for clock_slew in clock_slews:
             neighbours = [(other_data, other_clock) for other_data, other_clock in table
                           if other_data == data_slew or (other_clock == clock_slew and other_data < data_slew)]
+            halvings = HALVINGS
             if not neighbours:
                 reach = (data_slew + clock_slew) / SLEW_SHARE
                 low, high = -reach - 0.1, reach + 0.3
+                halvings = FIRST_HALVINGS
             else:
                 other_data, other_clock = neighbours[-1]
                 shift = (abs(data_slew - other_data) + abs(clock_slew - other_clock)) / SLEW_SHARE / 2
                 centre = table[(other_data, other_clock)]
                 low, high = centre - shift - BRACKET_MARGIN, centre + shift + BRACKET_MARGIN
             value, _ = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
-                              where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
+                              halvings=halvings, where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
             table[(data_slew, clock_slew)] = value
     return table
 
@@ -811,7 +814,7 @@ def pulse_table(pulses, where, slews=None):
         widest = 0.0
         for pulse in pulses:
             value, _ = bisect(lambda width: pulse.works(width, slew), slew / SLEW_SHARE, slew / SLEW_SHARE + 0.4,
-                              floor=slew / SLEW_SHARE, where=f"{where} slew {slew:g} ns")
+                              halvings=FIRST_HALVINGS, floor=slew / SLEW_SHARE, where=f"{where} slew {slew:g} ns")
             widest = max(widest, value)
         table[slew] = widest
     return table

@@ -100,6 +100,9 @@ class Arrival:
     @property
     def arc(self):
         conditions = [stage.condition for stage in self.stages if stage.condition]
+        # a condition that lists many states is named by its count, to keep the table readable
+        conditions = [f"one of {condition.count('|') + 1} states" if condition.count("|") > 1 else condition
+                      for condition in conditions]
         text = f"{self.start} {self.start_edge} to {self.end}"
         return f"{text} when {' & '.join(conditions)}" if conditions else text
 

@@ -78,7 +78,7 @@ lt 1 eq 0
 | side states | every state of the other inputs that makes the output follow the input; a table takes, at each point, the slowest state on that edge, and its slew and energy go with it; an arc with more than two states is first run at the stated point and the four grid corners, and only the states that are slowest at one of them are run on the whole grid |
 | non-unate inputs | one timing group for each sense, with a `when` that lists its states |
 | constraint grid | 0.0186, 0.51636, 1.263, 2.5074 ns on both pins (the kit's 4 x 4 template) |
-| constraint search | from the neighbouring grid point's value, widened by half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 5 halvings |
+| constraint search | from the neighbouring grid point's value, widened by half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 5 halvings; the first point of a table, which has no neighbour, and each pulse width search take 8 halvings |
 | setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under 45 % of the supply and ends under 10 % |
 | setup and hold of dlatn_1 | D against GN rising, both edges of D; the cell works when Q ends within 10 % of the value it must store, and, for hold, never moves more than 45 % of the swing towards the new data |
 | dor8_k2 PCK to Z | two timing groups: one whose `when` lists the eight states with one D high (evaluation is slowest there) and one with every D high (precharge is slowest there) |
