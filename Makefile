@@ -34,7 +34,7 @@ char: extract
 lef: build
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) build/lef/DoubleSite.lef lef/
 
-views:
+views: char
 	mkdir -p lib/typ lib/slow verilog
 	cp build/lib/typ/*.lib lib/typ/
 	cp build/lib/slow/*.lib lib/slow/

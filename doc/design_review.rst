@@ -10,11 +10,10 @@ the plan.
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or signoff item that covers it, together with the step of the plan's
-order of work that builds that test. The project is at step 3, in which
-dor8_k2 is redrawn in both rows with a closed guard ring. lbbit_1, dor8_k2,
-ckpd_4 and dlatn_1 go through signoff's drawn checks (drc, abutment, lvs, pex,
-lef and original) and its logic check on their written Verilog bodies, and
-cmp8 is simulated in Icarus. A test that does not exist
+order of work that builds that test. The project is at step 4, in which
+lbbit_1, dor8_k2, ckpd_4 and dlatn_1 are characterised at typ and slow by
+``strakel char``, and signoff's logic, liberty and arcs checks read the
+committed Liberty and Verilog views. cmp8 is simulated in Icarus. A test that does not exist
 yet is marked as not yet run.
 
 .. list-table::
@@ -603,3 +602,146 @@ at the cell width, several rectangles counted once per column, obstructions
 blocking columns, the three single-cut landings read from the tech LEF, and
 the tracks read from make_tracks.tcl. OpenROAD's planar Metal1 access is not
 used for standard-cell pins, so counting via access only is right.
+
+Review of the characterisation (step 4)
+---------------------------------------
+
+``strakel char``, the Liberty and Verilog it wrote at commit 776fe91 and the
+README's description of the method were given, with the issue and the plan,
+to one reviewer who had no part in them. It ran the cases below in ngspice,
+OpenSTA and Icarus on the extracted netlists at typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 6 26 28 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Internal energy went negative at large loads.
+     - medium
+     - dlatn_1 typ, D to Q rise_power at 18.6 ps: -5.29 fJ at 0.18 pF and -15.2
+       fJ at 0.3 pF. The current at the window's end (6.03 uA, the tail of the
+       load's charge) was taken as leakage over the whole window, and C V^2 was
+       subtracted although Q had not reached VDD.
+     - The leakage is the supply current just before the edge, and each rising
+       load's charge is C times its voltage at the window's end.
+     - signoff arcs (energy items); the Liberty of the rerun, whose large-load
+       entries the datasheets list.
+   * - C2
+     - Constraint tables were coarse, always on the safe side.
+     - medium
+     - dlatn_1 typ hold_rising at D 18.6 ps, GN 2507.4 ps: +61.6 ps in the
+       table against a pass at 20 ps in ngspice. Five halvings of a bracket of
+       twice (half the ramp change plus 15 ps) leave 16 to 66 ps.
+     - Each point starts from its neighbour, widened by a quarter of half the
+       ramp change plus 15 ps, and takes 7 halvings; the first point of a table
+       and every pulse width take 8.
+     - signoff arcs (setup, hold and width items, which also try 30 % short);
+       README, Characterisation.
+   * - C3
+     - The dor8_k2 setup left x with no noise margin.
+     - medium
+     - typ, 18.6 ps on both pins: at the table's -47.4 ps x drooped to 0.602 V
+       and Z peaked at 0.199 V, and at -50 ps, still counted as working, Z
+       reached 0.452 V.
+     - A run works only while Z stays under 10 % of the supply.
+     - benches/dor8_k2_setup.sp, a second simulation at the first entry and 30
+       % short of it (signoff does not simulate this constraint).
+   * - C4
+     - dor8_k2's specify block had no path with two to seven inputs high.
+     - medium
+     - Icarus with -gspecify: D = 00000011 gave Z 0 ns after PCK.
+     - Where every timing group of a pin pair has a when, an ifnone path
+       carries the largest rise and fall.
+     - test_conditional_paths_and_their_ifnone_equal_their_entries;
+       test_committed_specify_delays_equal_their_liberty_entries.
+   * - C5
+     - dlatn_1 had no energy for GN switching with Q steady.
+     - low
+     - ngspice: 4.70 and 5.01 fJ a GN cycle with D = Q; OpenSTA gave 0 W.
+     - The clock pin of a dynamic cell and of a latch gets input internal_power
+       with the output steady (dlatn_1: D equal to Q; dor8_k2: every D low).
+     - The committed Liberty; not compared with a second method (the arcs check
+       measures output energies only).
+   * - C6
+     - check_specify ignored the if condition.
+     - low
+     - Swapping the two A => EQO conditions of verilog/lbbit_1.v passed.
+     - The written condition must equal the claimed when.
+     - test_swapped_conditions_are_found.
+   * - C7
+     - Negative setup and hold were written as 0 while the claim named the
+       entry.
+     - low
+     - $hold(posedge GN, D, 0) against -0.031 and -0.080 ns.
+     - The claim says 'clamped at 0', and check_specify refuses a clamp that
+       the claim does not state.
+     - test_a_clamp_that_the_claim_does_not_state_is_found.
+   * - C8
+     - Some pin capacitances were copied from the other edge.
+     - low
+     - GN rise equal to fall (4.46889 fF); D0 rise equal to fall (2.90245 fF),
+       where ngspice gives 2.29 fF falling with PCK high.
+     - A sequence measures the pin's charge on every edge of that pin, and the
+       largest over the runs is kept.
+     - signoff arcs (capacitance items).
+   * - C9
+     - A crashed ngspice did not name the cell, corner and point, and a missing
+       measure read as unsettled.
+     - low
+     - Killing ngspice mid-run gave 'ngspice ended unexpectedly'.
+     - Every session command carries the point; the message names missing
+       measures.
+     - test_an_aborted_transient_fails; the messages of
+       strakel/characterise.py.
+   * - C10
+     - make views copied whatever build/ held.
+     - low
+     - After strakel char dlatn_1 or a failed run, stale libraries were copied.
+     - make views runs the whole characterisation first.
+     - Makefile.
+   * - C11
+     - The pulse width at slow slews is the GN ramp itself.
+     - low
+     - Entries at 0.516, 1.263 and 2.507 ns equal the full ramps (0.861, 2.105
+       and 4.179 ns), the floor of the search.
+     - None: a pulse narrower than its ramp never reaches the rail, so the
+       floor is the shortest pulse the stimulus can make. The README and the
+       datasheet state it.
+     - README, Characterisation.
+   * - C12
+     - OpenSTA weighs every when group of one related pin equally in power.
+     - low
+     - lbbit_1 with A toggling and B = EQI = 1: 28.22 uW against 25.68 uW from
+       that state's tables.
+     - None in the library: the groups are right per state, and the datasheet
+       states OpenSTA's weighting.
+     - doc/cells/lbbit_1.rst.
+   * - C13
+     - The characterisation took 9 minutes, above the plan's 7 and the goal of
+       3.
+     - medium
+     - 2561 and 2469 transients at typ and slow; 896 of them were dor8_k2 setup
+       tables that agree for all eight inputs, and 392 D to Z runs that agree
+       within 0.11 ps.
+     - dor8_k2's inputs share the slowest input's D to Z table after each is
+       run at the stated point and the four grid corners, and share D0's setup
+       table after each is checked at the first point; screening points are
+       paced by the root of a large load step.
+     - CI's step table; signoff/pending plan:budget:char while the goal is
+       missed.
+
+The reviewer found these cases sound: the senses, when strings and side
+states of lbbit_1; the states that screening dropped for dor8_k2's PCK arc
+(the slowest of them lies 0.6 ps above the table); dlatn_1 in OpenSTA
+(falling_edge GN to Q, negative hold read with its sign, pulse width and
+time borrowing); dlatn_1's setup push-out of 4 % at the limit; the leakage
+states at the operating point; dor8_k2's setup read by OpenSTA against PCK
+rising; the Liberty units, thresholds and conditions against the kit's;
+iverilog -gspecify on every Verilog view; and that a failing run writes
+nothing to build/lib.

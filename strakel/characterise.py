@@ -14,7 +14,7 @@ SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 LOADS = (0.001, 0.006, 0.0234, 0.0648, 0.18, 0.3)
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)
 POINT = (0.0966, 0.006)
-HALVINGS = 5
+HALVINGS = 7
 FIRST_HALVINGS = 8
 SCREEN_ABOVE = 2
 STEPS_PER_EDGE = 5
@@ -33,7 +33,9 @@ STEP_MOST = 0.05
 STEP_CONSTRAINT = 0.02
 CONSTRAINT_SETTLE = 0.5
 BRACKET_MARGIN = 0.015
-GLITCH_SHARE = 0.45
+BRACKET_SHARE = 0.25
+HOLD_GLITCH = 0.45
+DYNAMIC_GLITCH = 0.1
 ESCAPE = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
 VALUE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = ("timestep too small", "simulation(s) aborted", "doanalyses", "singular matrix", "no such", "unknown", "fatal")
@@ -145,7 +147,7 @@ class Session:
         self.count = 0
         self.transients = 0
 
-    def command(self, lines):
+    def command(self, lines, where="ngspice"):
         self.count += 1
         marker = f"strakel_end_{self.count}"
         text = "\n".join(lines) + f"\necho {marker}\n"
@@ -154,12 +156,12 @@ class Session:
             self.process.stdin.write(text)
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise StrakelError("ngspice ended unexpectedly") from None
+            raise StrakelError(f"{where}: ngspice ended unexpectedly") from None
         output = []
         while True:
             line = self.process.stdout.readline()
             if not line:
-                raise StrakelError(f"ngspice ended unexpectedly: {' '.join(output[-3:]).strip()}")
+                raise StrakelError(f"{where}: ngspice ended unexpectedly: {' '.join(output[-3:]).strip()}")
             line = ESCAPE.sub("", line)
             self.log.write(line)
             if line.strip().endswith(marker) and not line.strip().startswith("ngspice"):
@@ -218,7 +220,7 @@ class Fixture:
             self.runner.progress(self.name)
             if self.runner.current is not None:
                 self.runner.session.command(["remcirc"])
-            output = self.runner.session.command([f"source {self.path.name}"])
+            output = self.runner.session.command([f"source {self.path.name}"], f"{self.runner.cell} {self.runner.corner_name} {self.name}")
             check_output(output, f"{self.runner.cell} {self.runner.corner_name} {self.name}")
             self.runner.current = self
 
@@ -285,7 +287,7 @@ class Runner:
         lines += [f"meas tran {name} {text}" for name, text in measures]
         lines += [f"print {name}" for name, _ in measures]
         lines.append("destroy all")
-        output = self.session.command(lines)
+        output = self.session.command(lines, where)
         self.session.transients += 1
         check_output(output, where)
         results = parse_values(output, {name for name, _ in measures}, where)
@@ -331,7 +333,7 @@ def delay_measures(name, source, target, source_rise, target_rise, after, vdd):
 def window_measures(name, pins, start, stop):
     measures = [
         (f"{name}_charge", f"integ i(vsupply) from={start:.6g}n to={stop:.6g}n"),
-        (f"{name}_current", f"find i(vsupply) at={stop:.6g}n"),
+        (f"{name}_current", f"find i(vsupply) at={start:.6g}n"),
     ]
     for pin in pins:
         measures.append((f"{name}_{pin.lower()}_charge", f"integ i(v{pin.lower()}) from={start:.6g}n to={stop:.6g}n"))
@@ -339,10 +341,11 @@ def window_measures(name, pins, start, stop):
 
 
 def energy(results, name, vdd, window, charged):
-    """internal energy in pJ: supply energy less leakage over the window and C V^2 of the loads that rose"""
+    """internal energy in pJ: supply energy less the leakage drawn before the edge over the window, and less
+    the charge C v(end) that each rising load took from the supply, times the supply"""
     supplied = -results[f"{name}_charge"] * vdd
     leaked = -results[f"{name}_current"] * vdd * window * 1e-9
-    stored = charged * 1e-12 * vdd * vdd
+    stored = charged * 1e-12 * vdd
     return (supplied - leaked - stored) * 1e12
 
 
@@ -352,8 +355,10 @@ def pace(ramp, load, hint):
         return SETTLE + SETTLE_PER_PF * load, min(max(ramp / 10, STEP_LEAST), STEP_FIRST)
     previous_load, delay, slew, fastest = hint
     scale = max(load / previous_load, 1.0)
-    settle = SHORT_SETTLE + 1.2 * abs(delay) + 2 * slew * scale
-    step = min(max(min(ramp, fastest) / STEPS_PER_EDGE, STEP_LEAST), STEP_MOST)
+    # a jump of more than ten times in load, as from the smallest to the largest corner, paces by the root
+    growth = scale if scale <= 10 else scale ** 0.5
+    settle = SHORT_SETTLE + 1.2 * abs(delay) * (1 if scale <= 10 else growth) + 2 * slew * growth
+    step = min(max(min(ramp, fastest * (1 if scale <= 10 else growth)) / STEPS_PER_EDGE, STEP_LEAST), STEP_MOST)
     return settle, step
 
 
@@ -465,21 +470,23 @@ class Toggle:
                 break
             settle *= 2
         else:
-            raise StrakelError(f"{where}: {', '.join(missing) or 'an output'} did not settle after {RETRIES} longer runs")
-        share = 1 / len(self.outputs)
-        rising = sum(1 for rises in self.outputs.values() if rises)
-        first_energy = share * energy(results, "w1", vdd, first_end - (e1 - ramp / 2), load * rising)
-        second_energy = share * energy(results, "w2", vdd, stop - first_end, load * (len(self.outputs) - rising))
+            raise StrakelError(f"{where}: {'measures ' + ', '.join(missing) + ' missing' if missing else 'an output unsettled'} after {RETRIES} longer runs")
+        share = 1 / max(len(self.outputs), 1)
+        first_charged = sum(load * results[f"m{number}"] for number, rises in enumerate(self.outputs.values()) if rises)
+        second_charged = sum(load * results[f"z{number}"] for number, rises in enumerate(self.outputs.values()) if not rises)
+        first_energy = share * energy(results, "w1", vdd, first_end - (e1 - ramp / 2), first_charged)
+        second_energy = share * energy(results, "w2", vdd, stop - first_end, second_charged)
         edges = {}
         for number, (output, rises) in enumerate(self.outputs.items()):
             first = {"delay": results[f"a{number}_delay"], "slew": results[f"a{number}_slew"], "energy": first_energy}
             second = {"delay": results[f"b{number}_delay"], "slew": results[f"b{number}_slew"], "energy": second_energy}
             edges[output] = {"rise": first, "fall": second} if rises else {"rise": second, "fall": first}
+        first, second = ("rise", "fall") if not self.start else ("fall", "rise")
         charges = {
-            ("rise" if not self.start else "fall"): abs(results[f"w1_{self.pin.lower()}_charge"]) / vdd * 1e12,
-            ("fall" if not self.start else "rise"): abs(results[f"w2_{self.pin.lower()}_charge"]) / vdd * 1e12,
+            first: abs(results[f"w1_{self.pin.lower()}_charge"]) / vdd * 1e12,
+            second: abs(results[f"w2_{self.pin.lower()}_charge"]) / vdd * 1e12,
         }
-        return {"edges": edges, "capacitance": charges}
+        return {"edges": edges, "capacitance": charges, "pin_energy": {first: first_energy, second: second_energy}}
 
 
 def settled_at(value, high, vdd):
@@ -529,26 +536,40 @@ class Sequence:
             rises = self.rises
             measures = delay_measures("a", f"n_{pin.lower()}", node, bool(value), rises, start, vdd)
             measures += [("m", f"find v({node}) at={end:.6g}n")]
-            measures += window_measures("w", [pin], start, end)
-            needed = ["a_delay", "a_slew", "m", "w_charge", "w_current", f"w_{pin.lower()}_charge"]
+            measures += window_measures("w", [], start, end)
+            windows = {}
+            for number, (other, _, parameter) in enumerate(self.edges):
+                if other == pin:
+                    width = ramp if parameter == "ramp" else ramp2
+                    following = [times[later] - (ramp if self.edges[later][2] == "ramp" else ramp2) / 2
+                                 for later in range(number + 1, len(times))]
+                    windows[number] = (times[number] - width / 2, following[0] if following else stop)
+                    measures.append((f"c{number}_{pin.lower()}_charge",
+                                     f"integ i(v{pin.lower()}) from={windows[number][0]:.6g}n to={windows[number][1]:.6g}n"))
+            needed = ["a_delay", "a_slew", "m", "w_charge", "w_current"] + [f"c{number}_{pin.lower()}_charge" for number in windows]
             values = {"ramp": ramp, "ramp2": ramp2, "load": load, **{f"e{number}": time for number, time in enumerate(times)}}
             results, missing = runner.transient(self.fixture, values, stop, measures, where, needed, step)
             if not missing and settled_at(results["m"], rises, vdd):
                 break
             settle *= 2
         else:
-            raise StrakelError(f"{where}: {', '.join(missing) or self.output} did not settle after {RETRIES} longer runs")
+            raise StrakelError(f"{where}: {'measures ' + ', '.join(missing) + ' missing' if missing else self.output + ' unsettled'} after {RETRIES} longer runs")
         edge = {"delay": results["a_delay"], "slew": results["a_slew"],
-                "energy": energy(results, "w", vdd, end - start, load if rises else 0.0)}
-        return {"edges": {self.output: {("rise" if rises else "fall"): edge}},
-                "capacitance": {("rise" if value else "fall"): abs(results[f"w_{pin.lower()}_charge"]) / vdd * 1e12}}
+                "energy": energy(results, "w", vdd, end - start, load * results["m"] if rises else 0.0)}
+        capacitance = {}
+        for number, window in windows.items():
+            edge_name = "rise" if self.edges[number][1] else "fall"
+            charge = abs(results[f"c{number}_{pin.lower()}_charge"]) / vdd * 1e12
+            capacitance[edge_name] = max(capacitance.get(edge_name, 0.0), charge)
+        return {"edges": {self.output: {("rise" if rises else "fall"): edge}}, "capacitance": capacitance}
 
 
 class Constraint:
     """A data edge placed against a clock edge; works(value) tells whether the cell stores or evaluates correctly."""
 
-    def __init__(self, runner, name, start, data, clock, late, output, expected, extra=(), nodesets=None, glitch=False):
+    def __init__(self, runner, name, start, data, clock, late, output, expected, extra=(), nodesets=None, glitch=None):
         # data and clock: (pin, new level); late: the constrained edge follows the clock edge (hold)
+        # glitch: the share of the swing that an output which must stand may move, or None
         self.glitch = glitch
         self.runner = runner
         self.name = name
@@ -598,15 +619,15 @@ class Constraint:
         if missing:
             raise StrakelError(f"{where}: measure {', '.join(missing)} missing")
         if self.expected:
-            return results["q"] > 0.9 * vdd and (results["peak"] > (1 - GLITCH_SHARE) * vdd if self.glitch else True)
-        return results["q"] < 0.1 * vdd and (results["peak"] < GLITCH_SHARE * vdd if self.glitch else True)
+            return results["q"] > 0.9 * vdd and (results["peak"] > (1 - self.glitch) * vdd if self.glitch else True)
+        return results["q"] < 0.1 * vdd and (results["peak"] < self.glitch * vdd if self.glitch else True)
 
 
 def constraint_table(constraint, where, data_slews=None, clock_slews=None):
     """Each point starts from the value of its neighbour, moved by the change in the half ramps."""
     data_slews = data_slews or CONSTRAINT_SLEWS
     clock_slews = clock_slews or CONSTRAINT_SLEWS
-    table = {}
+    table, brackets = {}, {}
     for data_slew in data_slews:
         for clock_slew in clock_slews:
             neighbours = [(other_data, other_clock) for other_data, other_clock in table
@@ -620,11 +641,12 @@ def constraint_table(constraint, where, data_slews=None, clock_slews=None):
                 other_data, other_clock = neighbours[-1]
                 shift = (abs(data_slew - other_data) + abs(clock_slew - other_clock)) / SLEW_SHARE / 2
                 centre = table[(other_data, other_clock)]
-                low, high = centre - shift - BRACKET_MARGIN, centre + shift + BRACKET_MARGIN
-            value, _ = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
-                              halvings=halvings, where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
+                low, high = centre - BRACKET_SHARE * shift - BRACKET_MARGIN, centre + BRACKET_SHARE * shift + BRACKET_MARGIN
+            value, bracket = bisect(lambda candidate: constraint.works(candidate, data_slew, clock_slew), low, high,
+                                    halvings=halvings, where=f"{where} data slew {data_slew:g} ns, clock slew {clock_slew:g} ns")
             table[(data_slew, clock_slew)] = value
-    return table
+            brackets[(data_slew, clock_slew)] = bracket
+    return table, brackets
 
 
 def interpolation_error(low, middle, high):
@@ -874,15 +896,21 @@ def dynamic_cell(runner):
     arcs.append(Arc(output, clock, "positive_unate", "combinational",
                     "|".join(f"({liberty.state_text(state)})" for state in states), single))
     arcs.append(Arc(output, clock, "positive_unate", "combinational", liberty.state_text(every), [full]))
+    # the inputs are one drawing, so they share the slowest input's table, each screened on its own
+    sequences = []
     for pin in inputs:
         start = {clock: 0, **{other: 0 for other in inputs}}
         edges = [(clock, 1, "ramp2"), (pin, 1, "ramp"), (clock, 0, "ramp2"), (pin, 0, "ramp2")]
         sequence = Sequence(runner, f"{pin}_evaluate", start, edges, 1, output, True)
         toggles[pin] = [sequence]
-        arcs.append(Arc(output, pin, "positive_unate", "combinational", None, [sequence], edges=("rise",)))
-        setup = Constraint(runner, f"{pin}_setup", {clock: 0, **{other: int(other == pin) for other in inputs}},
-                           (pin, 0), (clock, 1), False, output, 0, glitch=True)
-        constraints.append({"pin": pin, "related": clock, "type": "setup_rising", "edge": "fall_constraint", "run": setup})
+        sequences.append(sequence)
+    shared = Arc(output, inputs[0], "positive_unate", "combinational", None, sequences, edges=("rise",))
+    shared.copies = inputs
+    arcs.append(shared)
+    setups = [Constraint(runner, f"{pin}_setup", {clock: 0, **{other: int(other == pin) for other in inputs}},
+                         (pin, 0), (clock, 1), False, output, 0, glitch=DYNAMIC_GLITCH) for pin in inputs]
+    constraints.append({"pins": inputs, "related": clock, "type": "setup_rising", "edge": "fall_constraint", "runs": setups})
+    idle = [(f"!{clock}", {pin: 0 for pin in inputs}, Toggle(runner, f"{clock}_idle", clock, 0, {pin: 0 for pin in inputs}, {}))]
     states = [{clock: 0, **{pin: 0 for pin in inputs}}, {clock: 1, **{pin: 0 for pin in inputs}},
               {clock: 1, **{pin: int(pin == inputs[0]) for pin in inputs}}, {clock: 0, **{pin: int(pin == inputs[0]) for pin in inputs}}]
 
@@ -890,7 +918,7 @@ def dynamic_cell(runner):
         return {keeper: runner.vdd} if keeper and state[clock] and not any(state[pin] for pin in inputs) else {}
 
     return {"arcs": arcs, "toggles": toggles, "constraints": constraints, "leakage": (states, nodesets),
-            "functions": data["function"], "clock": clock}
+            "functions": data["function"], "clock": clock, "idle": idle}
 
 
 def latch_cell(runner):
@@ -911,9 +939,9 @@ def latch_cell(runner):
         setup = Constraint(runner, f"{pin}_setup_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), False,
                            output, value, extra=[(pin, 1 - value, "ramp")])
         hold = Constraint(runner, f"{pin}_hold_{value}", {enable: 0, pin: 1 - value}, (pin, value), (enable, 1), True,
-                          output, 1 - value, glitch=True)
-        constraints.append({"pin": pin, "related": enable, "type": "setup_rising", "edge": edge, "run": setup})
-        constraints.append({"pin": pin, "related": enable, "type": "hold_rising", "edge": edge, "run": hold})
+                          output, 1 - value, glitch=HOLD_GLITCH)
+        constraints.append({"pins": [pin], "related": enable, "type": "setup_rising", "edge": edge, "runs": [setup]})
+        constraints.append({"pins": [pin], "related": enable, "type": "hold_rising", "edge": edge, "runs": [hold]})
     pulses = [Pulse(runner, f"{enable}_pulse_{stored}", enable, pin, stored, output) for stored in (0, 1)]
     states = [{enable: 0, pin: 0, output: 0}, {enable: 0, pin: 1, output: 1}] + [
         {enable: 1, pin: value, output: stored} for value in (0, 1) for stored in (0, 1)]
@@ -923,8 +951,26 @@ def latch_cell(runner):
             return {}
         return {storage: 0.0 if state[output] else runner.vdd}
 
+    idle = [(f"{'' if value else '!'}{pin}&{'' if value else '!'}{output}", {pin: value},
+             Toggle(runner, f"{enable}_idle_{value}", enable, 0, {pin: value}, {})) for value in (0, 1)]
     return {"arcs": arcs, "toggles": {pin: [transparent], enable: opening}, "constraints": constraints, "pulses": pulses,
-            "leakage": (states, nodesets), "latch": {"enable": f"!{enable}", "data_in": pin}, "clock": enable}
+            "leakage": (states, nodesets), "latch": {"enable": f"!{enable}", "data_in": pin}, "clock": enable,
+            "idle": idle}
+
+
+def shared_constraints(pins, runs, runner):
+    """The first pin's table in full; another pin shares it when, at the first grid point, it works at that value
+    and fails at the value that the first pin failed at, and is searched in full otherwise."""
+    first, brackets = constraint_table(runs[0], runner.where(runs[0].name, "constraint"))
+    tables = {pins[0]: first}
+    point = (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[0])
+    for pin, run in zip(pins[1:], runs[1:]):
+        low, high = brackets[point]
+        if run.works(high, *point) and not run.works(low, *point):
+            tables[pin] = first
+        else:
+            tables[pin], _ = constraint_table(run, runner.where(run.name, "constraint"))
+    return tables
 
 
 def characterise_cell(root, cell, corner_name, corner, session, netlist):
@@ -938,11 +984,18 @@ def characterise_cell(root, cell, corner_name, corner, session, netlist):
         rise, fall = capacitance(plan["toggles"][pin], pin, cache)
         inputs[pin] = {"rise_capacitance": rise, "fall_capacitance": fall, "clock": pin == plan.get("clock"), "constraints": []}
     for item in plan["constraints"]:
-        table = constraint_table(item["run"], runner.where(item["run"].name, "constraint"))
-        inputs[item["pin"]]["constraints"].append({
-            "related_pin": item["related"], "timing_type": item["type"], "edge": item["edge"],
-            "index_1": list(CONSTRAINT_SLEWS), "index_2": list(CONSTRAINT_SLEWS),
-            "values": [[table[(first, second)] for second in CONSTRAINT_SLEWS] for first in CONSTRAINT_SLEWS],
+        for pin, table in shared_constraints(item["pins"], item["runs"], runner).items():
+            inputs[pin]["constraints"].append({
+                "related_pin": item["related"], "timing_type": item["type"], "edge": item["edge"],
+                "index_1": list(CONSTRAINT_SLEWS), "index_2": list(CONSTRAINT_SLEWS),
+                "values": [[table[(first, second)] for second in CONSTRAINT_SLEWS] for first in CONSTRAINT_SLEWS],
+            })
+    for when, state, toggle in plan.get("idle", []):
+        energies = {slew: toggle.run(slew, POINT[1])["pin_energy"] for slew in SLEWS}
+        inputs[toggle.pin].setdefault("internal_power", []).append({
+            "when": when, "index_1": list(SLEWS),
+            "rise_power": [energies[slew]["rise"] for slew in SLEWS],
+            "fall_power": [energies[slew]["fall"] for slew in SLEWS],
         })
     if plan.get("pulses"):
         enable = plan["clock"]
@@ -961,9 +1014,10 @@ def characterise_cell(root, cell, corner_name, corner, session, netlist):
         "inputs": inputs,
         "outputs": runner.outputs,
         "arcs": [
-            {"output": arc.output, "related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.kind,
-             "when": arc.when, "index_1": arc.slews, "index_2": arc.loads, "tables": arc.tables}
-            for arc in arcs
+            {"output": arc.output, "related_pin": related, "timing_sense": arc.sense, "timing_type": arc.kind,
+             "when": arc.when, "index_1": arc.slews, "index_2": arc.loads, "tables": arc.tables,
+             "states": [run.name for run in arc.runs]}
+            for arc in arcs for related in getattr(arc, "copies", [arc.related])
         ],
         "leakage": leakage(runner, states, nodesets),
     }

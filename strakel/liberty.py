@@ -406,6 +406,10 @@ def write_library(cell, corner, source):
         '    index_1 ("1, 2");',
         '    index_2 ("1, 2");',
         "  }",
+        "  power_lut_template (passive_template) {",
+        "    variable_1 : input_transition_time;",
+        '    index_1 ("1, 2");',
+        "  }",
         "  lu_table_template (width_template) {",
         "    variable_1 : constrained_pin_transition;",
         '    index_1 ("1, 2");',
@@ -451,6 +455,11 @@ def write_library(cell, corner, source):
             lines.append("      clock : true;")
         lines += [f"      capacitance : {_number((rise + fall) / 2)};", f"      rise_capacitance : {_number(rise)};",
                   f"      fall_capacitance : {_number(fall)};", "      max_transition : 2.5074;"]
+        for power in data.get("internal_power", []):
+            lines += ["      internal_power () {", f'        when : "{power["when"]}";']
+            for kind in ("rise_power", "fall_power"):
+                _table(lines, 8, kind, "passive_template", power["index_1"], [], [power[kind]])
+            lines.append("      }")
         groups = {}
         for constraint in data["constraints"]:
             groups.setdefault((constraint["related_pin"], constraint["timing_type"]), []).append(constraint)
@@ -466,9 +475,10 @@ def write_library(cell, corner, source):
 
 
 SPECIFY_COMMENT = re.compile(
-    r"^\s*// (\S+(?: and \S+)?) of pin (\S+) related (\S+)(?: when (\S+))?(?: (setup_rising|hold_rising|min_pulse_width))?"
-    r" at ([0-9.]+) ns(?: and ([0-9.]+) pF)? in (\S+)$"
+    r"^\s*// (largest )?(\S+(?: and \S+)?) of pin (\S+) related (\S+)(?: when (\S+))?(?: (setup_rising|hold_rising|min_pulse_width))?"
+    r" at ([0-9.]+) ns(?: and ([0-9.]+) pF)?(, clamped at 0,)? in (\S+)$"
 )
+SPECIFY_IFNONE = re.compile(r"^\s*ifnone \((\S+) => (\S+)\) = \(([^)]+)\);$")
 SPECIFY_PATH = re.compile(r"^\s*(?:if \((.+)\) )?\((\S+) => (\S+)\) = \(([^)]+)\);$")
 SPECIFY_CHECK = re.compile(r"^\s*\$(setup|hold|width)\((.+)\);$")
 
@@ -496,6 +506,19 @@ def specify_block(library, cell_name, slew, load, source, constraint_slew):
     for pin in cell.children("pin"):
         if pin.attribute("direction") != "output":
             continue
+        groups = {}
+        for timing in pin.children("timing"):
+            groups.setdefault(timing.attribute("related_pin"), []).append(timing)
+        for related, timings in groups.items():
+            if not all(timing.has("when") for timing in timings):
+                continue
+            worst = []
+            for kind in ("cell_rise", "cell_fall"):
+                values = [table(timing.child(kind), library).entry(slew, load) for timing in timings
+                          if any(group.kind == kind for group in timing.groups)]
+                worst.append(max(values))
+            lines.append(f"    // largest cell_rise and cell_fall of pin {pin.name} related {related} at {slew:g} ns and {load:g} pF in {source}")
+            lines.append(f"    ifnone ({related} => {pin.name}) = ({_number(worst[0])}, {_number(worst[1])});")
         for timing in pin.children("timing"):
             related = timing.attribute("related_pin")
             when = timing.attribute("when", "") or None
@@ -521,7 +544,8 @@ def specify_block(library, cell_name, slew, load, source, constraint_slew):
             value = max(table(timing.child(edge), library).entry(constraint_slew, constraint_slew) for edge in edges)
             check = "setup" if kind.startswith("setup") else "hold"
             reference = f"{'posedge' if kind.endswith('rising') else 'negedge'} {related}"
-            lines.append(f"    // {' and '.join(edges)} of pin {pin.name} related {related} {kind} at {constraint_slew:g} ns in {source}")
+            clamp = ", clamped at 0," if value < 0 else ""
+            lines.append(f"    // {' and '.join(edges)} of pin {pin.name} related {related} {kind} at {constraint_slew:g} ns{clamp} in {source}")
             value = max(value, 0.0)
             if check == "setup":
                 lines.append(f"    $setup({pin.name}, {reference}, {_number(value)});")
@@ -564,16 +588,27 @@ def check_specify(text, library):
             continue
         if claim is None:
             raise StrakelError(f"specify line without the Liberty entry it claims: {line.strip()!r}")
-        kinds, pin_name, related, when, kind, slew, load, _ = claim.groups()
+        largest, kinds, pin_name, related, when, kind, slew, load, clamped, _ = claim.groups()
         kinds = kinds.split(" and ")
         slew = float(slew)
         pin = cell.child("pin", pin_name)
         path = SPECIFY_PATH.match(line)
         check = SPECIFY_CHECK.match(line)
-        if path and kind is None and load is not None:
+        ifnone = SPECIFY_IFNONE.match(line)
+        if ifnone and largest and load is not None:
+            source, target, delays = ifnone.groups()
+            if source != related or target != pin_name:
+                raise StrakelError(f"specify path {source} => {target} does not match its claim {related} => {pin_name}")
+            timings = [item for item in pin.children("timing") if item.attribute("related_pin", "") == related]
+            found = [max(table(item.child(name), library).entry(slew, float(load)) for item in timings
+                         if any(group.kind == name for group in item.groups)) for name in kinds]
+            written = numbers(delays, "specify delays")
+        elif path and kind is None and load is not None and not largest:
             condition, source, target, delays = path.groups()
             if source != related or target != pin_name:
                 raise StrakelError(f"specify path {source} => {target} does not match its claim {related} => {pin_name}")
+            if (condition or None) != (_verilog_condition(when) if when else None):
+                raise StrakelError(f"specify condition {condition!r} does not match the claimed when {when!r}")
             timing = _timing(pin, related, kinds[0], when)
             found = [table(timing.child(item), library).entry(slew, float(load)) for item in kinds]
             if len(found) == 1:
@@ -587,7 +622,10 @@ def check_specify(text, library):
             if kind == "min_pulse_width":
                 found = [table(timing.child(kinds[0]), library).entry(slew)]
             else:
-                found = [max(max(table(timing.child(item), library).entry(slew, slew) for item in kinds), 0.0)]
+                entry = max(table(timing.child(item), library).entry(slew, slew) for item in kinds)
+                if (entry < 0) != bool(clamped):
+                    raise StrakelError(f"the claim of {line.strip()!r} does not say whether the entry was clamped")
+                found = [max(entry, 0.0)]
             written = [float(check.group(2).split(",")[-1])]
         else:
             raise StrakelError(f"cannot read specify line {line.strip()!r}")

@@ -148,3 +148,41 @@ def test_a_specify_point_outside_the_table_is_refused():
     body = "module inverter_x (A, Y);\nendmodule\n"
     with pytest.raises(StrakelError, match="not a point"):
         liberty.write_verilog(body, library, "inverter_x", 0.0966, 0.0234, "lib", 0.0186)
+
+
+def conditional_pair():
+    cell = written_cell()
+    arc = cell["arcs"][0]
+    slower = {**arc, "when": "!B", "timing_sense": "positive_unate",
+              "tables": {kind: [[value * 2 for value in row] for row in rows] for kind, rows in arc["tables"].items()}}
+    cell["arcs"] = [{**arc, "when": "B"}, slower]
+    cell["inputs"]["B"] = {"rise_capacitance": 0.001, "fall_capacitance": 0.001, "clock": False, "constraints": []}
+    cell["inputs"]["A"]["constraints"] = [{
+        "related_pin": "B", "timing_type": "hold_rising", "edge": "rise_constraint",
+        "index_1": [0.0186, 0.51636], "index_2": [0.0186, 0.51636], "values": [[-0.03, -0.02], [-0.01, 0.0]]}]
+    text = liberty.write_library(cell, CORNER, "netlist")
+    body = "module inverter_x (A, B, Y);\n  input A;\n  input B;\n  output Y;\n\n  not (Y, A);\nendmodule\n"
+    verilog = liberty.write_verilog(body, liberty.parse(text), "inverter_x", 0.0966, 0.006, "lib", 0.0186)
+    return text, verilog
+
+
+def test_conditional_paths_and_their_ifnone_equal_their_entries():
+    text, verilog = conditional_pair()
+    assert "if (B) (A => Y) = (0.041, 0.0386);" in verilog
+    assert "ifnone (A => Y) = (0.082, 0.0772);" in verilog
+    assert "$hold(posedge B, A, 0);" in verilog and "clamped at 0" in verilog
+    assert liberty.check_specify(verilog, liberty.parse(text)) == []
+
+
+def test_swapped_conditions_are_found():
+    text, verilog = conditional_pair()
+    swapped = verilog.replace("if (B) (A", "if (SWAP) (A").replace("if (!B) (A", "if (B) (A").replace("if (SWAP) (A", "if (!B) (A")
+    assert swapped != verilog
+    with pytest.raises(StrakelError, match="does not match the claimed when"):
+        liberty.check_specify(swapped, liberty.parse(text))
+
+
+def test_a_clamp_that_the_claim_does_not_state_is_found():
+    text, verilog = conditional_pair()
+    with pytest.raises(StrakelError, match="clamped"):
+        liberty.check_specify(verilog.replace(", clamped at 0,", ""), liberty.parse(text))

@@ -19,10 +19,10 @@ module dlatn_1 (D, GN, Q);
     // cell_rise and cell_fall of pin Q related GN at 0.0966 ns and 0.006 pF in lib/typ/dlatn_1.lib
     (GN => Q) = (0.158847, 0.128092);
     // rise_constraint and fall_constraint of pin D related GN setup_rising at 0.0186 ns in lib/typ/dlatn_1.lib
-    $setup(D, posedge GN, 0.1);
-    // rise_constraint and fall_constraint of pin D related GN hold_rising at 0.0186 ns in lib/typ/dlatn_1.lib
+    $setup(D, posedge GN, 0.0959062);
+    // rise_constraint and fall_constraint of pin D related GN hold_rising at 0.0186 ns, clamped at 0, in lib/typ/dlatn_1.lib
     $hold(posedge GN, D, 0);
     // fall_constraint of pin GN related GN min_pulse_width at 0.0186 ns in lib/typ/dlatn_1.lib
-    $width(negedge GN, 0.0935);
+    $width(negedge GN, 0.0825625);
   endspecify
 endmodule

@@ -19,41 +19,43 @@ module dor8_k2 (D0, D1, D2, D3, D4, D5, D6, D7, PCK, Z);
   and (Z, PCK, any);
 
   specify
+    // largest cell_rise and cell_fall of pin Z related PCK at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
+    ifnone (PCK => Z) = (0.0904224, 0.261322);
     // cell_rise and cell_fall of pin Z related PCK when (D0&!D1&!D2&!D3&!D4&!D5&!D6&!D7)|(!D0&D1&!D2&!D3&!D4&!D5&!D6&!D7)|(!D0&!D1&D2&!D3&!D4&!D5&!D6&!D7)|(!D0&!D1&!D2&D3&!D4&!D5&!D6&!D7)|(!D0&!D1&!D2&!D3&D4&!D5&!D6&!D7)|(!D0&!D1&!D2&!D3&!D4&D5&!D6&!D7)|(!D0&!D1&!D2&!D3&!D4&!D5&D6&!D7)|(!D0&!D1&!D2&!D3&!D4&!D5&!D6&D7) at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
     if ((D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & D7)) (PCK => Z) = (0.0904224, 0.236238);
     // cell_rise and cell_fall of pin Z related PCK when D0&D1&D2&D3&D4&D5&D6&D7 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
     if (D0 & D1 & D2 & D3 & D4 & D5 & D6 & D7) (PCK => Z) = (0.0694894, 0.261322);
     // cell_rise of pin Z related D0 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D0 => Z) = (0.0983809, 0.0983809);
+    (D0 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D1 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D1 => Z) = (0.0984269, 0.0984269);
+    (D1 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D2 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D2 => Z) = (0.0983943, 0.0983943);
+    (D2 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D3 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D3 => Z) = (0.0984338, 0.0984338);
+    (D3 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D4 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D4 => Z) = (0.0983977, 0.0983977);
+    (D4 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D5 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D5 => Z) = (0.0984362, 0.0984362);
+    (D5 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D6 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D6 => Z) = (0.0983986, 0.0983986);
+    (D6 => Z) = (0.0984276, 0.0984276);
     // cell_rise of pin Z related D7 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D7 => Z) = (0.0984108, 0.0984108);
-    // fall_constraint of pin D0 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    (D7 => Z) = (0.0984276, 0.0984276);
+    // fall_constraint of pin D0 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D0, posedge PCK, 0);
-    // fall_constraint of pin D1 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D1 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D1, posedge PCK, 0);
-    // fall_constraint of pin D2 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D2 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D2, posedge PCK, 0);
-    // fall_constraint of pin D3 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D3 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D3, posedge PCK, 0);
-    // fall_constraint of pin D4 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D4 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D4, posedge PCK, 0);
-    // fall_constraint of pin D5 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D5 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D5, posedge PCK, 0);
-    // fall_constraint of pin D6 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D6 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D6, posedge PCK, 0);
-    // fall_constraint of pin D7 related PCK setup_rising at 0.0186 ns in lib/typ/dor8_k2.lib
+    // fall_constraint of pin D7 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D7, posedge PCK, 0);
   endspecify
 endmodule

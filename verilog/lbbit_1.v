@@ -32,6 +32,10 @@ module lbbit_1 (A, B, EQI, G, EQO);
     (B => G) = (0.232288, 0.169405);
     // cell_rise and cell_fall of pin G related EQI at 0.0966 ns and 0.006 pF in lib/typ/lbbit_1.lib
     (EQI => G) = (0.112585, 0.0954664);
+    // largest cell_rise and cell_fall of pin EQO related A at 0.0966 ns and 0.006 pF in lib/typ/lbbit_1.lib
+    ifnone (A => EQO) = (0.226276, 0.216206);
+    // largest cell_rise and cell_fall of pin EQO related B at 0.0966 ns and 0.006 pF in lib/typ/lbbit_1.lib
+    ifnone (B => EQO) = (0.243548, 0.247592);
     // cell_rise and cell_fall of pin EQO related A when (B&EQI) at 0.0966 ns and 0.006 pF in lib/typ/lbbit_1.lib
     if ((B & EQI)) (A => EQO) = (0.219963, 0.216206);
     // cell_rise and cell_fall of pin EQO related A when (!B&EQI) at 0.0966 ns and 0.006 pF in lib/typ/lbbit_1.lib

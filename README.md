@@ -8,15 +8,15 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 
 | Cell | Function | State |
 |---|---|---|
-| lbbit_1 | look-behind bit slice: G = !A & B & EQI, EQO = EQI & (A ~^ B) | drawn, signoff drawn checks and logic on its Verilog body |
-| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um), pull-down network inside a closed p+ ring | drawn in both rows, signoff drawn checks and logic on its Verilog body |
+| lbbit_1 | look-behind bit slice: G = !A & B & EQI, EQO = EQI & (A ~^ B) | drawn and characterised; slower and larger than its kit equivalent (pending) |
+| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um), pull-down network inside a closed p+ ring | drawn in both rows and characterised |
 | dor8_k1, dor8_nk, dor4_k2 | dynamic OR8 with a weak keeper and with none, dynamic OR4 | not drawn |
 | pgbit_1 | pass-gate ripple slice | not drawn |
-| ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn, signoff drawn checks and logic on its Verilog body |
+| ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn and characterised; slower than sg13g2_inv_4 into 6 fF (pending) |
 | ckpd_8 | precharge clock driver, drive 8, PCK = !CK | not drawn |
-| dlatn_1 | capture latch, transparent while GN is low | drawn, signoff drawn checks and logic on its Verilog body |
+| dlatn_1 | capture latch, transparent while GN is low | drawn and characterised |
 
-Each drawn cell has a datasheet in doc/cells/. Everything of the plan that is not built or not met yet is a row in signoff/pending, with its reason.
+Each drawn cell has a datasheet in doc/cells/, and lib/typ, lib/slow and verilog/ hold its Liberty and Verilog views. doc/comparison.rst sets every cell beside its kit equivalent. Everything of the plan that is not built or not met yet is a row in signoff/pending, with its reason.
 
 ## Requirements
 
@@ -39,7 +39,7 @@ signoff is a tool this project needs and does not contain. Only a run whose last
 make          # set-up, strakel template, strakel build all, signoff extract, strakel char, signoff run
 make test     # the same build and characterisation, then pytest, then signoff run signoff/strakel.toml whole
 make lef      # copy the rebuilt LEF views into lef/ for a commit
-make views    # copy the characterised build/lib and build/verilog into lib/ and verilog/ for a commit
+make views    # characterise (about ten minutes), then copy build/lib and build/verilog into lib/ and verilog/ for a commit
 ```
 
 | Command | Does | Writes |
@@ -78,16 +78,18 @@ lt 1 eq 0
 | side states | every state of the other inputs that makes the output follow the input; a table takes, at each point, the slowest state on that edge, and its slew and energy go with it; an arc with more than two states is first run at the stated point and the four grid corners, and only the states that are slowest at one of them are run on the whole grid |
 | non-unate inputs | one timing group for each sense, with a `when` that lists its states |
 | constraint grid | 0.0186, 0.51636, 1.263, 2.5074 ns on both pins (the kit's 4 x 4 template) |
-| constraint search | from the neighbouring grid point's value, widened by half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 5 halvings; the first point of a table, which has no neighbour, and each pulse width search take 8 halvings |
-| setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under 45 % of the supply and ends under 10 % |
+| constraint search | from the neighbouring grid point's value, widened by a quarter of half the change in the two ramps plus 15 ps, at most 4 widenings on each side, then 7 halvings; the first point of a table, which has no neighbour, and each pulse width search take 8 halvings |
+| setup of dor8_k2 | D falling before PCK rises; the cell works while Z stays under 10 % of the supply; D0's table is searched in full, and each other input shares it when, at the first grid point, it works at D0's value and fails where D0 failed (otherwise it is searched in full) |
 | setup and hold of dlatn_1 | D against GN rising, both edges of D; the cell works when Q ends within 10 % of the value it must store, and, for hold, never moves more than 45 % of the swing towards the new data |
-| dor8_k2 PCK to Z | two timing groups: one whose `when` lists the eight states with one D high (evaluation is slowest there) and one with every D high (precharge is slowest there) |
+| dor8_k2 PCK to Z | two timing groups: one whose `when` lists the eight states with one D high (evaluation is slowest there) and one with every D high (precharge is slowest there); the specify block adds an `ifnone` path with the larger of each |
+| dor8_k2 D to Z | the eight inputs are one drawing, so they are screened together like side states and share the table of the slowest |
+| clock pin energy | dor8_k2's PCK with every D low and dlatn_1's GN with D equal to Q, as input internal_power over the slew index |
 | pulse width of dlatn_1 | GN low, both stored values, never shorter than the full GN ramp |
-| internal energy | supply energy over the edge's window, less the leakage at the window's end and C V^2 of every load that rose |
-| pin capacitance | input charge over the swing at 0.0966 ns and 0.006 pF, the largest over the runs that toggle the pin |
+| internal energy | supply energy over the edge's window, less the supply current drawn just before the edge over the window, and less VDD times the charge C v(end) of every load that rose |
+| pin capacitance | input charge over the swing at 0.0966 ns and 0.006 pF on each edge, the largest over the runs that toggle the pin |
 | leakage | power of every source at the operating point of each listed state; a stored level is set with `.nodeset` |
 
-verilog/NAME.v is the written body with a specify block whose delays are the typ Liberty's entries at 0.0966 ns and 0.006 pF, and whose setup, hold and width checks are its entries at 0.0186 ns on both pins. Each line names the entry it claims, and `liberty.check_specify` compares them.
+verilog/NAME.v is the written body with a specify block whose delays are the typ Liberty's entries at 0.0966 ns and 0.006 pF, and whose setup, hold and width checks are its entries at 0.0186 ns on both pins, a negative setup or hold written as 0 (Verilog's `$setup` and `$hold` take no negative limit). Each line names the entry it claims, and `liberty.check_specify` compares them. OpenSTA gives every `when` group of one related pin the same weight in its power report, so an input with two sensitising states (lbbit_1's A and B to EQO) is reported at the mean of the two.
 
 A missing tool, kit file or cell stops a command with a one-line message and a non-zero exit, and leaves nothing half written in tech/, lef/ or build/.
 
@@ -100,6 +102,9 @@ A missing tool, kit file or cell stops a command with a one-line message and a n
 | blocks/NAME/ | structural Verilog of a block and its Icarus testbench |
 | tech/ | template.toml, generated by `strakel template` |
 | lef/ | committed LEF views, held equal to the rebuilt ones by signoff's rebuilt check |
+| lib/typ, lib/slow | committed Liberty, one whole library a cell and corner, written by `strakel char` and held equal to the rebuilt ones |
+| verilog/ | committed Verilog views (the written body with its specify block), written by `strakel char` |
+| benches/ | SPICE benches: signoff's own benches (contention) and the cells' check benches |
 | signoff/ | strakel.toml, the locked strakel.limits.toml and the pending list |
 | tests/ | pytest; cases/ holds inputs written for the tests, faults/ the planted faults |
 | doc/ | cell datasheets, the comparison with the kit's cells and the design-review table |
