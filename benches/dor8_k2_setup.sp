@@ -9,8 +9,8 @@
 
 * both pins ramp in 31 ps from 0 to 100 %, the 18.6 ps slew from 20 to 80 % of the table's first index
 .param ramp = {18.6p / 0.6}
-* the Liberty's setup at that point, in ps (typ -47.375, slow -63.75), set by the run
-.param setup = -47.375
+* the Liberty's setup at that point, in ps (typ -45.3281, slow -65.7969), set by the run
+.param setup = -45.3281
 .param short = {setup - 0.3 * abs(setup)}
 .param early = {setup + 100}
 .param edge = 1n
@@ -30,7 +30,7 @@ cearly zearly 0 6f
 
 .tran 1p 3n
 
-* Z must stay under 45 % of the supply and end under 10 %
+* Z must stay under 10 % of the supply
 .meas tran at_peak max v(zat) from=0.5n to=3n
 .meas tran at_end find v(zat) at=3n
 .meas tran short_peak max v(zshort) from=0.5n to=3n

@@ -133,8 +133,8 @@ Cell table
 ----------
 
 The strakel rows read lib/typ and lib/slow as written by ``strakel char`` on
-commit b10a5a6 and committed at 776fe91. The table was printed by
-``strakel compare`` on commit 776fe91, with the kit Liberty of revision 0.1.4.
+commit 673c4a0 and committed with it. The table was printed by
+``strakel compare`` on the same commit, with the kit Liberty of revision 0.1.4.
 A ``when`` that lists more than two states is named by its count.
 
 =======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
@@ -142,19 +142,19 @@ Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                
 =======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
 lbbit_1  typ     strakel         47.174      243.5      B fall to EQO when (!A&EQI)         247.6      B rise to EQO when (!A&EQI)                 35.7         0.525
 lbbit_1  typ     kit xor2_nor2b  38.102      190.1      A fall to EQO when !B               163.2      A rise to EQO when !B                       31.9         0.479
-dor8_k2  typ     strakel         54.432      98.4       D5 rise to Z                        261.3      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  62.8         0.410
+dor8_k2  typ     strakel         54.432      98.4       D0 rise to Z                        261.3      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  63.4         0.410
 dor8_k2  typ     kit nor4_nand2  29.030      120.6      D4 rise to Z                        252.2      D4 fall to Z                                31.2         0.281
-ckpd_4   typ     strakel         14.515      41.2       CK fall to PCK                      38.6       CK rise to PCK                              21.3         0.263
+ckpd_4   typ     strakel         14.515      41.2       CK fall to PCK                      38.6       CK rise to PCK                              21.4         0.263
 ckpd_4   typ     kit inv_4       10.886      36.2       CK fall to PCK                      36.6       CK rise to PCK                              18.8         0.252
 dlatn_1  typ     strakel         25.402      158.8      GN fall to Q                        141.3      D fall to Q                                 39.2         0.195
 dlatn_1  typ     kit dllrq_1     29.030      260.9      GN fall to Q                        209.9      D fall to Q                                 15.3         0.397
-lbbit_1  slow    strakel         47.174      376.2      B fall to EQO when (!A&EQI)         379.7      B rise to EQO when (!A&EQI)                 28.9         2.736
+lbbit_1  slow    strakel         47.174      376.2      B fall to EQO when (!A&EQI)         379.7      B rise to EQO when (!A&EQI)                 29.0         2.736
 lbbit_1  slow    kit xor2_nor2b  38.102      283.7      A fall to EQO when !B               242.6      B rise to EQO when !A                       25.6         2.221
-dor8_k2  slow    strakel         54.432      136.3      PCK rise to Z when one of 8 states  395.6      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  48.6         2.117
+dor8_k2  slow    strakel         54.432      136.3      PCK rise to Z when one of 8 states  395.6      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  49.1         2.117
 dor8_k2  slow    kit nor4_nand2  29.030      169.9      D4 rise to Z                        383.9      D4 fall to Z                                24.9         1.212
 ckpd_4   slow    strakel         14.515      56.3       CK fall to PCK                      52.4       CK rise to PCK                              17.1         1.364
 ckpd_4   slow    kit inv_4       10.886      51.2       CK fall to PCK                      50.6       CK rise to PCK                              14.8         1.226
-dlatn_1  slow    strakel         25.402      235.5      GN fall to Q                        210.1      D fall to Q                                 31.6         1.023
+dlatn_1  slow    strakel         25.402      235.5      GN fall to Q                        210.1      D fall to Q                                 31.8         1.023
 dlatn_1  slow    kit dllrq_1     29.030      390.3      GN fall to Q                        315.3      D fall to Q                                 12.7         1.837
 =======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
 
@@ -173,7 +173,7 @@ two sg13g2_nor4_1 and one sg13g2_nand2_1 and takes twice their energy.
 
 lbbit_1 is slower than its equivalent by 53 ps rising and 84 ps falling at
 typ, 24 % larger and takes 12 % more energy, and ckpd_4 is 5 ps slower than
-sg13g2_inv_4 into 6 fF, 33 % larger and takes 13 % more energy. Both misses
+sg13g2_inv_4 into 6 fF, 33 % larger and takes 14 % more energy. Both misses
 stand in signoff/pending (plan:lbbit_1:delay, plan:lbbit_1:kit,
 plan:ckpd_4:kit).
 

@@ -201,3 +201,42 @@ sg13g2_inv_4, and its CK pin loads the clock leaf with 1.2 fF more. Both come fr
 and the PCK wiring around the CK pin. Leakage is VDD times the supply current
 with CK held, 0.9 ns into the run for CK low and 1.9 ns after CK starts to
 rise for CK high.
+
+Liberty views
+-------------
+
+lib/typ/ckpd_4.lib and lib/slow/ckpd_4.lib were written by ``strakel char`` on
+commit 673c4a0 from the netlist that ``signoff extract`` wrote on the same
+commit. The figures below are their table entries at 96.6 ps input slew and
+6 fF load. Energy is the internal energy of the output's edge, without the
+load's C V². The constraint figures are the entries at 18.6 ps on both pins,
+which the specify block of verilog/ckpd_4.v carries. signoff's liberty and arcs
+checks simulate these tables again.
+
+=========  ======  ==============  =============  ===============  ===============  ==============  ================
+Arc        Output  Delay typ (ps)  Slew typ (ps)  Energy typ (fJ)  Delay slow (ps)  Slew slow (ps)  Energy slow (fJ)
+=========  ======  ==============  =============  ===============  ===============  ==============  ================
+CK to PCK  rise    41.2            30.0           16.05            56.3             34.7            12.59
+CK to PCK  fall    38.6            25.3           -3.28            52.4             29.7            -2.46
+=========  ======  ==============  =============  ===============  ===============  ==============  ================
+
+================================  ==============  ==============
+Figure                            typ             slow
+================================  ==============  ==============
+Leakage, mean of the states (nW)  0.263           1.364
+Leakage, least and most (nW)      0.174 to 0.351  0.644 to 2.084
+Input capacitance, CK (fF)        13.84           13.30
+================================  ==============  ==============
+
+The comparison with sg13g2_inv_4, read by ``strakel compare`` on commit
+673c4a0 from the same Liberty and the kit's at the same slew and load
+(doc/comparison.rst defines the figures), is:
+
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+ckpd_4   typ     strakel         14.515      41.2       CK fall to PCK                      38.6       CK rise to PCK                              21.4         0.263
+ckpd_4   typ     kit inv_4       10.886      36.2       CK fall to PCK                      36.6       CK rise to PCK                              18.8         0.252
+ckpd_4   slow    strakel         14.515      56.3       CK fall to PCK                      52.4       CK rise to PCK                              17.1         1.364
+ckpd_4   slow    kit inv_4       10.886      51.2       CK fall to PCK                      50.6       CK rise to PCK                              14.8         1.226
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============

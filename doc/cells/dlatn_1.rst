@@ -280,6 +280,58 @@ fall slew. The output inverter is close to sg13g2_inv_1, which rises in 50 ps
 into 6 fF from a 68 ps edge. The sum, about 142 ps, lies 9 % above the
 simulated 130.5 ps.
 
+Liberty views
+-------------
+
+lib/typ/dlatn_1.lib and lib/slow/dlatn_1.lib were written by ``strakel char`` on
+commit 673c4a0 from the netlist that ``signoff extract`` wrote on the same
+commit. The figures below are their table entries at 96.6 ps input slew and
+6 fF load. Energy is the internal energy of the output's edge, without the
+load's C V². The constraint figures are the entries at 18.6 ps on both pins,
+which the specify block of verilog/dlatn_1.v carries. signoff's liberty and arcs
+checks simulate these tables again.
+
+=======  ======  ==============  =============  ===============  ===============  ==============  ================
+Arc      Output  Delay typ (ps)  Slew typ (ps)  Energy typ (fJ)  Delay slow (ps)  Slew slow (ps)  Energy slow (fJ)
+=======  ======  ==============  =============  ===============  ===============  ==============  ================
+D to Q   rise    130.6           40.0           9.85             194.6            62.9            8.09
+D to Q   fall    141.3           41.3           14.36            210.1            66.1            11.58
+GN to Q  rise    158.8           40.0           16.25            235.5            62.8            13.20
+GN to Q  fall    128.1           41.2           16.23            186.4            66.1            13.12
+=======  ======  ==============  =============  ===============  ===============  ==============  ================
+
+====================================  ==============  ==============
+Figure                                typ             slow
+====================================  ==============  ==============
+Leakage, mean of the states (nW)      0.195           1.023
+Leakage, least and most (nW)          0.168 to 0.218  0.893 to 1.175
+Input capacitance, D (fF)             3.44            3.32
+Input capacitance, GN (fF)            4.23            4.08
+D setup to GN rising, D rising (ps)   61.1            95.9
+D setup to GN rising, D falling (ps)  95.9            145.0
+D hold to GN rising, D rising (ps)    -45.3           -76.0
+D hold to GN rising, D falling (ps)   -80.1           -119.0
+GN low pulse width, least (ps)        82.6            132.6
+====================================  ==============  ==============
+
+The comparison with sg13g2_dllrq_1 with RESET_B high, read by ``strakel compare`` on commit
+673c4a0 from the same Liberty and the kit's at the same slew and load
+(doc/comparison.rst defines the figures), is:
+
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+dlatn_1  typ     strakel         25.402      158.8      GN fall to Q                        141.3      D fall to Q                                 39.2         0.195
+dlatn_1  typ     kit dllrq_1     29.030      260.9      GN fall to Q                        209.9      D fall to Q                                 15.3         0.397
+dlatn_1  slow    strakel         25.402      235.5      GN fall to Q                        210.1      D fall to Q                                 31.8         1.023
+dlatn_1  slow    kit dllrq_1     29.030      390.3      GN fall to Q                        315.3      D fall to Q                                 12.7         1.837
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+
+A low pulse on GN narrower than its own ramp never reaches the rail, so the
+pulse width search stops at the full ramp. The entries at 0.516, 1.263 and
+2.507 ns of GN slew are that floor (0.861, 2.105 and 4.179 ns), and only the
+first entry is a measured limit of the latch.
+
 Misses
 ------
 

@@ -360,27 +360,28 @@ Comparison with a static OR8
 ----------------------------
 
 The static OR8 of the kit is two sg13g2_nor4_1 into one sg13g2_nand2_1, of
-29.0 um² (2 x 10.886 + 7.258 um²). Its delay was read from the kit's typ and
-slow Liberty by a scratch script that is not part of the repository, at 0.0966
-ns input slew: sg13g2_nor4_1 falling into the sg13g2_nand2_1 input pin, then
-sg13g2_nand2_1 rising into 6 fF from the nor4_1's output slew, each linearly
-interpolated in slew and load. The switching input and nand2_1 pin give 99.8
-to 120.6 ps typ and 142.5 to 169.9 ps slow. benches/or8_static.sp runs the
+29.0 um² (2 x 10.886 + 7.258 um²). ``strakel compare`` reads its delay from
+the kit's Liberty (doc/comparison.rst): the switching input and nand2_1 pin
+give 99.8 to 120.6 ps typ and 142.5 to 169.9 ps slow, the slowest being D4
+(sg13g2_nor4_1's A into sg13g2_nand2_1's B). benches/or8_static.sp runs the
 kit's own netlists of the same three cells with dor8_k2's input ramp and load,
-and D0 switching (the slowest nor4_1 input, A, into nand2_1's A), run from
-build/bench/or8_typ and build/bench/or8_slow in the same way.
+and D0 switching (nor4_1's A into nand2_1's A), run from build/bench/or8_typ
+and build/bench/or8_slow in the same way. D0 is not the slowest static input:
+benches/kit_chains.sp gives 116.5 ps typ and 163.3 ps slow for D4
+(doc/comparison.rst), against which dor8_k2 rises 18.1 ps sooner at typ and
+29.5 ps sooner at slow.
 
-=======================================  ===========  ===========  ===========  ===========
-Figure                                   dor8_k2 typ  OR8 typ      dor8_k2 slow OR8 slow
-=======================================  ===========  ===========  ===========  ===========
-Area (um²)                               54.432       29.0
-Input to Z rising (ps)                   98.4         112.6        133.8        157.1
-PCK to Z rising (ps)                     90.4                      136.2
-Input to Z falling (ps)                                255.5                     393.4
-Input pin, charge over the swing (fF)    2.93         3.56         2.83         3.35
-Energy per toggle (fJ)                                 15.8                      12.8
-Energy per rise and fall (fJ)            72.0         31.5         57.8         25.5
-=======================================  ===========  ===========  ===========  ===========
+=======================================  ============  ===========  ============  ===========
+Figure                                   dor8_k2 typ   OR8 typ      dor8_k2 slow  OR8 slow
+=======================================  ============  ===========  ============  ===========
+Area (um²)                               54.432        29.0
+Input to Z rising (ps)                   98.4          112.6        133.8         157.1
+PCK to Z rising (ps)                     90.4                       136.2
+Input to Z falling (ps)                                255.5                      393.4
+Input pin, charge over the swing (fF)    2.93          3.56         2.83          3.35
+Energy per toggle (fJ)                                 15.8                       12.8
+Energy per rise and fall (fJ)            72.0          31.5         57.8          25.5
+=======================================  ============  ===========  ============  ===========
 
 dor8_k2's figure per rise and fall is the supply energy of one evaluate and
 precharge cycle plus the clock energy. The static figures are VDD times the
@@ -418,6 +419,72 @@ its 7.8 fF of load (6 fF, 0.9 fF of Z wiring and the keeper's gate) acts like
 about 105 ps, lies 7 % above the simulated 98.4 ps. The Liberty values were
 read with the same scratch script, and the switching point comes from a DC
 sweep in a scratch deck.
+
+Liberty views
+-------------
+
+lib/typ/dor8_k2.lib and lib/slow/dor8_k2.lib were written by ``strakel char`` on
+commit 673c4a0 from the netlist that ``signoff extract`` wrote on the same
+commit. The figures below are their table entries at 96.6 ps input slew and
+6 fF load. Energy is the internal energy of the output's edge, without the
+load's C V². The constraint figures are the entries at 18.6 ps on both pins,
+which the specify block of verilog/dor8_k2.v carries. signoff's liberty and arcs
+checks simulate these tables again.
+
+===============================================  ======  ==============  =============  ===============  ===============  ==============  ================
+Arc                                              Output  Delay typ (ps)  Slew typ (ps)  Energy typ (fJ)  Delay slow (ps)  Slew slow (ps)  Energy slow (fJ)
+===============================================  ======  ==============  =============  ===============  ===============  ==============  ================
+PCK to Z, one of 8 states                        rise    90.4            20.1           13.54            136.3            31.1            10.96
+PCK to Z, one of 8 states                        fall    236.2           85.2           33.10            360.1            142.8           26.80
+PCK to Z, D0 & D1 & D2 & D3 & D4 & D5 & D6 & D7  rise    69.5            15.9           12.12            95.3             23.0            9.31
+PCK to Z, D0 & D1 & D2 & D3 & D4 & D5 & D6 & D7  fall    261.3           84.6           38.67            395.6            141.7           31.19
+D0 to Z                                          rise    98.4            20.1           16.07            133.8            31.1            12.27
+===============================================  ======  ==============  =============  ===============  ===============  ==============  ================
+
+D1 to D7 share D0's table and are left out. Each input was run at the stated point and the
+four grid corners, and the table is that of the slowest (README, Characterisation).
+
+=========================================  ==============  ==============
+Figure                                     typ             slow
+=========================================  ==============  ==============
+Leakage, mean of the states (nW)           0.410           2.117
+Leakage, least and most (nW)               0.241 to 0.683  0.763 to 3.639
+Input capacitance, D0 to D7, largest (fF)  2.44            2.40
+Input capacitance, PCK (fF)                11.19           10.71
+D0 setup to PCK rising, D0 falling (ps)    -45.3           -65.8
+=========================================  ==============  ==============
+
+The comparison with two sg13g2_nor4_1 into sg13g2_nand2_1, read by ``strakel compare`` on commit
+673c4a0 from the same Liberty and the kit's at the same slew and load
+(doc/comparison.rst defines the figures), is:
+
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+dor8_k2  typ     strakel         54.432      98.4       D0 rise to Z                        261.3      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  63.4         0.410
+dor8_k2  typ     kit nor4_nand2  29.030      120.6      D4 rise to Z                        252.2      D4 fall to Z                                31.2         0.281
+dor8_k2  slow    strakel         54.432      136.3      PCK rise to Z when one of 8 states  395.6      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  49.1         2.117
+dor8_k2  slow    kit nor4_nand2  29.030      169.9      D4 rise to Z                        383.9      D4 fall to Z                                24.9         1.212
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+
+signoff does not simulate the setup of D against PCK, because its input
+sequences keep D monotonic while PCK is high. It was compared once with a
+second simulation. benches/dor8_k2_setup.sp drops D0 at the Liberty's first
+entry (18.6 ps on both pins), 30 % short of it and 100 ps earlier, each into
+its own copy of the cell, and was run on the netlist extracted at commit 673c4a0 with ``ngspice -b``
+in one thread from build/bench/dor8_k2_setup_typ and, with its corner lines
+and the entry set for the slow corner, from build/bench/dor8_k2_setup_slow.
+
+======================  ==========  ==========
+Z peak (mV)             typ         slow
+======================  ==========  ==========
+at the entry            48.6        42.2
+30 % short of it        1196        1071
+100 ps earlier          10.0        10.9
+======================  ==========  ==========
+
+At the entry Z stays under the 10 % of the supply that the characterisation
+allows, and 30 % short of it the cell evaluates falsely and Z ends high.
 
 Misses
 ------

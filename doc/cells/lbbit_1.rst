@@ -192,3 +192,63 @@ into 6 fF at 96.6 ps input slew. The EQO path is a NAND2 rising into about
 4.5 fF (the EQO inverter's gates, its own drains and wiring) followed by an
 inverter falling into 6 fF with a narrower nMOS (0.60 um), which gives about
 50 ps plus 65 ps, or 115 ps. The simulated 93 ps lies within 25 % of that.
+
+Liberty views
+-------------
+
+lib/typ/lbbit_1.lib and lib/slow/lbbit_1.lib were written by ``strakel char`` on
+commit 673c4a0 from the netlist that ``signoff extract`` wrote on the same
+commit. The figures below are their table entries at 96.6 ps input slew and
+6 fF load. Energy is the internal energy of the output's edge, without the
+load's C V². The constraint figures are the entries at 18.6 ps on both pins,
+which the specify block of verilog/lbbit_1.v carries. signoff's liberty and arcs
+checks simulate these tables again.
+
+====================  ======  ==============  =============  ===============  ===============  ==============  ================
+Arc                   Output  Delay typ (ps)  Slew typ (ps)  Energy typ (fJ)  Delay slow (ps)  Slew slow (ps)  Energy slow (fJ)
+====================  ======  ==============  =============  ===============  ===============  ==============  ================
+A to G                rise    199.7           41.4           15.16            301.9            64.8            12.11
+A to G                fall    142.7           33.2           10.54            207.6            54.9            8.59
+B to G                rise    232.3           41.3           11.43            356.4            64.8            9.27
+B to G                fall    169.4           33.2           15.62            255.6            55.0            12.71
+EQI to G              rise    112.6           40.4           1.26             161.4            63.1            1.20
+EQI to G              fall    95.5            33.3           10.13            134.7            54.1            8.14
+A to EQO, (B & EQI)   rise    220.0           40.4           10.54            333.2            63.4            8.59
+A to EQO, (B & EQI)   fall    216.2           33.2           15.16            327.1            55.0            12.11
+A to EQO, (!B & EQI)  rise    226.3           40.4           20.15            347.2            63.4            16.22
+A to EQO, (!B & EQI)  fall    213.5           33.2           15.69            326.4            54.9            12.70
+B to EQO, (A & EQI)   rise    205.4           40.4           12.56            310.6            63.4            10.35
+B to EQO, (A & EQI)   fall    188.6           33.2           23.49            288.9            54.9            18.55
+B to EQO, (!A & EQI)  rise    243.5           40.4           15.62            376.2            63.4            12.71
+B to EQO, (!A & EQI)  fall    247.6           33.2           11.43            379.7            54.9            9.27
+EQI to EQO            rise    110.1           40.3           1.82             157.8            63.0            1.66
+EQI to EQO            fall    93.3            33.5           9.25             132.1            54.3            7.37
+====================  ======  ==============  =============  ===============  ===============  ==============  ================
+
+================================  ==============  ==============
+Figure                            typ             slow
+================================  ==============  ==============
+Leakage, mean of the states (nW)  0.525           2.736
+Leakage, least and most (nW)      0.488 to 0.606  2.289 to 3.498
+Input capacitance, A (fF)         5.66            5.45
+Input capacitance, B (fF)         6.60            6.40
+Input capacitance, EQI (fF)       5.23            5.08
+================================  ==============  ==============
+
+The comparison with the xor2_nor2b equivalent, read by ``strakel compare`` on commit
+673c4a0 from the same Liberty and the kit's at the same slew and load
+(doc/comparison.rst defines the figures), is:
+
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+Cell     Corner  Side            Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+lbbit_1  typ     strakel         47.174      243.5      B fall to EQO when (!A&EQI)         247.6      B rise to EQO when (!A&EQI)                 35.7         0.525
+lbbit_1  typ     kit xor2_nor2b  38.102      190.1      A fall to EQO when !B               163.2      A rise to EQO when !B                       31.9         0.479
+lbbit_1  slow    strakel         47.174      376.2      B fall to EQO when (!A&EQI)         379.7      B rise to EQO when (!A&EQI)                 29.0         2.736
+lbbit_1  slow    kit xor2_nor2b  38.102      283.7      A fall to EQO when !B               242.6      B rise to EQO when !A                       25.6         2.221
+=======  ======  ==============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
+
+A and B reach EQO through two timing groups each, one for each sense, with
+their own ``when``. OpenSTA gives both groups of one related pin the same
+weight in its power report, so a toggling A or B is reported at the mean of
+the two states' energies, whatever the duty of the other input.
