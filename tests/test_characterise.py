@@ -160,3 +160,22 @@ def test_the_table_takes_the_slower_state_in_either_order(first, second, monkeyp
     arc = characterise.Arc("Y", "X", "positive_unate", "combinational", None, [Fake("A", first), Fake("B", second)])
     characterise.measure_arcs([arc], {})
     assert arc.tables["cell_rise"][0][1] * 1e-9 == pytest.approx(120e-12 * (1 + 0.0966 + 0.006))
+
+
+def test_a_failing_transient_names_the_cell_corner_and_point(tmp_path):
+    import os
+    netlist = characterise.Path(__file__).resolve().parent.parent / "build" / "extracted" / "ckpd_4.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; the build runs signoff extract before the tests")
+    broken = tmp_path / "ckpd_4.spice"
+    broken.write_text(netlist.read_text().replace(" w=", " w=-", 1))
+    root = characterise.Path(__file__).resolve().parent.parent
+    corner = characterise.corners(root)["typ"]
+    session = characterise.Session(tmp_path / "run", characterise.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2")
+    try:
+        runner = characterise.Runner(session, root, "ckpd_4", "typ", corner, broken)
+        toggle = characterise.Toggle(runner, "CK_alone", "CK", 0, {}, {"PCK": False})
+        with pytest.raises(StrakelError, match=r"ckpd_4 typ CK_alone"):
+            toggle.run(0.0966, 0.006)
+    finally:
+        session.close()
