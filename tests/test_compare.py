@@ -35,8 +35,8 @@ def order_network(cell, output):
     return compare.Network(compare.own_network(cell, library), (output,), library)
 
 
-# chain delay by hand
-def test_chain_by_hand(tmp_path):
+# chain delay from the planes of the case
+def test_chain_delay_equals_the_sum_of_its_stages(tmp_path):
     result = run_strakel(
         ["compare", "dor8_k2", "--corner", "typ", "--kit", str(kit_folder(tmp_path)), "--kit-only"], cwd=tmp_path
     )
