@@ -160,8 +160,8 @@ dlatn_1  slow    kit dllrq_1     29.030      390.3      GN fall to Q            
 
 Only dlatn_1 beats its kit equivalent on delay and area at both corners. It
 opens 102 ps (typ) and 155 ps (slow) sooner than sg13g2_dllrq_1 with its
-reset held inactive, is 13 % smaller and leaks 51 % less at typ and 44 % less at slow. Its energy is
-2.6 times the kit's by this definition, because its GN to Q arcs carry the
+reset held inactive, is 13 % smaller and leaks 51 % less at typ and 44 %
+less at slow. Its energy is 2.6 times the kit's by this definition, because its GN to Q arcs carry the
 energy of its own clock inverter while the kit latch books that in its
 GATE_N pin.
 
@@ -173,9 +173,10 @@ two sg13g2_nor4_1 and one sg13g2_nand2_1 and takes twice their energy.
 
 lbbit_1 is slower than its equivalent by 53 ps rising and 84 ps falling at
 typ, 24 % larger and takes 12 % more energy, and ckpd_4 is 5 ps slower than
-sg13g2_inv_4 into 6 fF, 33 % larger and takes 14 % more energy. Both misses
-stand in signoff/pending (plan:lbbit_1:delay, plan:lbbit_1:kit,
-plan:ckpd_4:kit).
+sg13g2_inv_4 into 6 fF, 33 % larger and takes 14 % more energy. Every figure
+in which a cell does not beat its equivalent stands in signoff/pending
+(plan:lbbit_1:delay, plan:lbbit_1:kit, plan:ckpd_4:kit, plan:dor8_k2:kit,
+plan:dor8_k2:area and plan:dlatn_1:kit).
 
 The arcs of the lbbit_1 equivalent need EQI high and the other data input
 low, the state in which sg13g2_xor2_1 passes the edge without inversion. The

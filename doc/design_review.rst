@@ -666,8 +666,8 @@ OpenSTA and Icarus on the extracted netlists at typ.
      - ngspice: 4.70 and 5.01 fJ a GN cycle with D = Q; OpenSTA gave 0 W.
      - The clock pin of a dynamic cell and of a latch gets input internal_power
        with the output steady (dlatn_1: D equal to Q; dor8_k2: every D low).
-     - The committed Liberty; not compared with a second method (the arcs check
-       measures output energies only).
+     - signoff arcs (the energy items of dlatn_1's GN with D and Q high and
+       of dor8_k2's PCK with every D low).
    * - C6
      - check_specify ignored the if condition.
      - low
