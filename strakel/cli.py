@@ -104,7 +104,8 @@ def command_picture(arguments):
 
 def command_char(arguments):
     root = project_root()
-    cells = selected_cells(arguments.cells, root) if arguments.cells else ["lbbit_1", "dor8_k2", "ckpd_4", "dlatn_1"]
+    described = sorted(path.parent.name for path in (root / "cells").glob("*/char.toml"))
+    cells = selected_cells(arguments.cells, root) if arguments.cells else described
     corner_names = [name for name in arguments.corner.split(",") if name]
     written, transients, seconds = characterise.characterise(root, cells, corner_names, template.kit_root(arguments.kit))
     for path in written:
@@ -151,7 +152,7 @@ def parser():
     image.set_defaults(handler=command_picture)
 
     char = commands.add_parser("char", help="characterise cells in ngspice into build/lib and build/verilog")
-    char.add_argument("cells", nargs="*", metavar="CELL", help="cell names, or all (default: the first wave)")
+    char.add_argument("cells", nargs="*", metavar="CELL", help="cell names, or all (default: every cell with a char.toml)")
     char.add_argument("--corner", default="typ,slow", help="corners, comma separated (default typ,slow)")
     char.add_argument("--kit", default=template.KIT)
     char.set_defaults(handler=command_char)
