@@ -55,30 +55,19 @@ def test_bisection_ends_after_its_halvings():
     assert len(calls) == 2 + 6
 
 
-@pytest.mark.parametrize("threshold, reached", [(1.55, True), (1.65, False)])
-def test_bisection_widens_a_stated_number_of_times(threshold, reached):
-    # from a bracket of 0 to 0.1 ns, four widenings reach 1.6 ns
+# from a bracket of 0 to 0.1 ns, four widenings reach 1.6 ns upwards and -1.5 ns downwards
+@pytest.mark.parametrize("threshold, message", [
+    (1.55, None), (1.65, "after 4 widenings"), (-1.45, None), (-1.55, "still works"),
+])
+def test_bisection_widens_a_stated_number_of_times(threshold, message):
     def works(value):
         return value >= threshold
 
-    if reached:
+    if message is None:
         value, _ = characterise.bisect(works, 0.0, 0.1, widenings=4)
         assert value >= threshold
     else:
-        with pytest.raises(StrakelError, match="after 4 widenings"):
-            characterise.bisect(works, 0.0, 0.1, widenings=4)
-
-
-@pytest.mark.parametrize("threshold, reached", [(-1.45, True), (-1.55, False)])
-def test_bisection_widens_downwards_a_stated_number_of_times(threshold, reached):
-    def works(value):
-        return value >= threshold
-
-    if reached:
-        value, _ = characterise.bisect(works, 0.0, 0.1, widenings=4)
-        assert value >= threshold
-    else:
-        with pytest.raises(StrakelError, match="still works"):
+        with pytest.raises(StrakelError, match=message):
             characterise.bisect(works, 0.0, 0.1, widenings=4)
 
 
