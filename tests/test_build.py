@@ -108,6 +108,35 @@ def test_ntap_gap_dropping_too_many_contacts_stops(project_copy, case, message):
     assert not (project_copy / "build" / "gds" / "gap_case.gds").exists()
 
 
+@pytest.mark.parametrize("case, layer, box", [
+    ("rail_band_vdd_above_044.tcl.j2", (10, 0), (0.62, 4.22, 0.82, 4.52)),
+    ("rail_band_vdd_below_044.tcl.j2", (10, 0), (0.62, 3.14, 0.82, 3.34)),
+    ("rail_band_vss_bottom_044.tcl.j2", (10, 0), (0.62, 0.44, 0.82, 0.74)),
+    ("rail_band_vss_top_044.tcl.j2", (30, 0), (0.62, 6.82, 0.82, 7.12)),
+])
+def test_shape_just_outside_a_rail_band_is_built(project_copy, case, layer, box):
+    case_cell(project_copy, case, "band_case")
+    from strakel import layout
+
+    result = layout.build("band_case", project_copy)
+    assert layer_boxes(result["gds"], layer) == [box]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rail_band_vdd_above_042.tcl.j2", "metal2 shape 0.62 4.2 0.82 4.5 um lies 0.420 um from the VDD rail's centre at 3.78 um"),
+    ("rail_band_vdd_below_042.tcl.j2", "via1 shape 0.62 3.16 0.82 3.36 um lies 0.420 um from the VDD rail's centre at 3.78 um"),
+    ("rail_band_vss_bottom_042.tcl.j2", "metal2 shape 0.62 0.42 0.82 0.72 um lies 0.420 um from the VSS rail's centre at 0 um"),
+    ("rail_band_vss_top_042.tcl.j2", "metal3 shape 0.62 6.84 0.82 7.14 um lies 0.420 um from the VSS rail's centre at 7.56 um"),
+    ("rail_band_painted_directly.tcl.j2", "metal2 within 0.43 um of the VDD rail's centre at 3.78 um, in 0.62 4.2 0.82 4.21 um"),
+])
+def test_shape_in_a_rail_band_stops(project_copy, case, message):
+    case_cell(project_copy, case, "band_case")
+    result = run_strakel(["build", "band_case"], cwd=project_copy)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not (project_copy / "build" / "gds" / "band_case.gds").exists()
+
+
 @pytest.mark.parametrize("case", ["lef_pin_with_jumper.lef", "lef_pin_with_jumper_no_obs.lef"])
 def test_pin_metal2_moves_to_obstructions(case):
     from strakel import layout, pins
