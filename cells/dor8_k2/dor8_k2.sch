@@ -78,7 +78,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 290 0 0 {name=M4 l=0.13u w=1.30u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 290 0 0 {name=M5 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1840 290 0 0 {name=M6 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 290 0 0 {name=M7 l=0.13u w=1.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 470 0 0 {name=MF l=0.13u w=5.46u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 470 0 0 {name=MF l=0.13u w=7.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MP l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 100 0 0 {name=MK l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2340 100 0 0 {name=MIP l=0.13u w=3.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
