@@ -20,27 +20,27 @@ module dor8_k2 (D0, D1, D2, D3, D4, D5, D6, D7, PCK, Z);
 
   specify
     // largest cell_rise and cell_fall of pin Z related PCK at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    ifnone (PCK => Z) = (0.0904224, 0.261322);
+    ifnone (PCK => Z) = (0.0869345, 0.275092);
     // cell_rise and cell_fall of pin Z related PCK when (D0&!D1&!D2&!D3&!D4&!D5&!D6&!D7)|(!D0&D1&!D2&!D3&!D4&!D5&!D6&!D7)|(!D0&!D1&D2&!D3&!D4&!D5&!D6&!D7)|(!D0&!D1&!D2&D3&!D4&!D5&!D6&!D7)|(!D0&!D1&!D2&!D3&D4&!D5&!D6&!D7)|(!D0&!D1&!D2&!D3&!D4&D5&!D6&!D7)|(!D0&!D1&!D2&!D3&!D4&!D5&D6&!D7)|(!D0&!D1&!D2&!D3&!D4&!D5&!D6&D7) at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    if ((D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & D7)) (PCK => Z) = (0.0904224, 0.236238);
+    if ((D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & D1 & !D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & D2 & !D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & D3 & !D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & D4 & !D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & D5 & !D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & D6 & !D7) | (!D0 & !D1 & !D2 & !D3 & !D4 & !D5 & !D6 & D7)) (PCK => Z) = (0.0869345, 0.247686);
     // cell_rise and cell_fall of pin Z related PCK when D0&D1&D2&D3&D4&D5&D6&D7 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    if (D0 & D1 & D2 & D3 & D4 & D5 & D6 & D7) (PCK => Z) = (0.0694894, 0.261322);
+    if (D0 & D1 & D2 & D3 & D4 & D5 & D6 & D7) (PCK => Z) = (0.06492, 0.275092);
     // cell_rise of pin Z related D0 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D0 => Z) = (0.0984276, 0.0984276);
+    (D0 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D1 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D1 => Z) = (0.0984276, 0.0984276);
+    (D1 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D2 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D2 => Z) = (0.0984276, 0.0984276);
+    (D2 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D3 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D3 => Z) = (0.0984276, 0.0984276);
+    (D3 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D4 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D4 => Z) = (0.0984276, 0.0984276);
+    (D4 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D5 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D5 => Z) = (0.0984276, 0.0984276);
+    (D5 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D6 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D6 => Z) = (0.0984276, 0.0984276);
+    (D6 => Z) = (0.0968204, 0.0968204);
     // cell_rise of pin Z related D7 at 0.0966 ns and 0.006 pF in lib/typ/dor8_k2.lib
-    (D7 => Z) = (0.0984276, 0.0984276);
+    (D7 => Z) = (0.0968204, 0.0968204);
     // fall_constraint of pin D0 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
     $setup(D0, posedge PCK, 0);
     // fall_constraint of pin D1 related PCK setup_rising at 0.0186 ns, clamped at 0, in lib/typ/dor8_k2.lib
