@@ -9,8 +9,8 @@
 
 * both pins ramp in 31 ps from 0 to 100 %, the 18.6 ps slew from 20 to 80 % of the table's first index
 .param ramp = {18.6p / 0.6}
-* the Liberty's setup at that point, in ps (typ -45.3281, slow -65.7969), set by the run
-.param setup = -45.3281
+* the Liberty's setup at that point, in ps (typ -43.2813, slow -63.75), set by the run
+.param setup = -43.2813
 .param short = {setup - 0.3 * abs(setup)}
 .param early = {setup + 100}
 .param edge = 1n
