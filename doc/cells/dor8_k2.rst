@@ -410,10 +410,12 @@ The first drawing's foot of 5.46 um drew 0.282 and 2.16 nA.
 
 With the foot removed from the layout and the schematic (the planted fault
 ``dor8_foot_removed``), the high input pulls ``x`` against the precharge
-pMOS and the keeper, so spec row ``contention`` fails. The fault's patch
-builds, passes Magic's full DRC and matches its own schematic in ``signoff
-extract`` on a ``git archive`` copy of commit a3ff591, where ``f`` is VSS in
-both views.
+pMOS and the keeper. The fault's patch builds, passes Magic's full DRC and
+matches its own schematic in ``signoff extract`` on a ``git archive`` copy of
+commit a3ff591, where ``f`` is VSS in both views. ``signoff run
+signoff/strakel.toml --only faults`` on commit 2462741 read 206 uA typ and
+118 uA slow in the fault's copy, so spec row ``contention`` fails and the
+fault is caught.
 
 Comparison with a static OR8
 ----------------------------
