@@ -248,6 +248,11 @@ Z       4                1 R0; 0 MY                          4           1 R0; 0
 Every pin meets the plan's rule of two access points, by both counts, and
 every access point is a Via1 on Metal1. The pins of the first drawing were
 bars 1.07 um long, which the old rule of two Metal2 columns required.
+``strakel pins``, which still counts Metal2 access columns from the LEF by
+that old rule, counts no column on D0 to D7 (3 on PCK and 5 on Z), so
+tests/test_pins.py fails for dor8_k2 until the tool takes up OpenROAD's
+search or signoff/pending lists plan:dor8_k2:pin_access as it lists
+lbbit_1's.
 
 Characteristics
 ---------------
