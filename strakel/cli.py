@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import characterise, compare, layout, picture, pins, schematic, simulate, site, template
+from strakel import characterise, compare, grid, layout, picture, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -94,6 +94,26 @@ def command_pins(arguments):
     return 1 if short else 0
 
 
+def command_grid(arguments):
+    root = project_root()
+    cells = layout.known_cells(root)
+    if not cells:
+        raise StrakelError("no cells under cells/")
+    folder = root / arguments.folder
+    lefs = {name: folder / f"{name}.lef" for name in ["DoubleSite", *cells]}
+    for given in arguments.lef:
+        name, separator, path = given.partition("=")
+        if not separator or not path or name not in lefs:
+            raise StrakelError(f"--lef {given!r} is not CELL=PATH for DoubleSite or one of {', '.join(cells)}")
+        lefs[name] = root / path
+    pdn = root / arguments.pdn if arguments.pdn else grid.platform_pdn()
+    lines, faults, seconds = grid.check(cells, lefs, pdn, root / "build" / "grid")
+    for line in lines:
+        print(line)
+    print(f"openroad wall time {seconds:.1f} s")
+    return 1 if faults else 0
+
+
 def command_picture(arguments):
     root = project_root()
     for cell in selected_cells(arguments.cells, root):
@@ -146,6 +166,14 @@ def parser():
     access.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     access.add_argument("--folder", default="lef", help="folder of the LEF views (default lef)")
     access.set_defaults(handler=command_pins)
+
+    rail_grid = commands.add_parser("grid", help="run the platform's power grid over placed cells and compare "
+                                                 "its via stacks with their Metal2 and Metal3")
+    rail_grid.add_argument("--folder", default="lef", help="folder of the LEF views and DoubleSite.lef (default lef)")
+    rail_grid.add_argument("--lef", action="append", default=[], metavar="CELL=PATH",
+                           help="take one cell's LEF from PATH instead of the folder")
+    rail_grid.add_argument("--pdn", default=None, help="power grid script (default the platform's pdn.tcl)")
+    rail_grid.set_defaults(handler=command_grid)
 
     image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")
     image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
