@@ -1,0 +1,9 @@
+VERSION 5.8 ;
+LAYER Metal2
+  TYPE ROUTING ;
+  DIRECTION VERTICAL ;
+  PITCH 0.48 ;
+  WIDTH 0.20 ;
+  SPACING 0.21 ;
+END Metal2
+END LIBRARY
