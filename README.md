@@ -26,7 +26,7 @@ Each drawn cell has a datasheet in doc/cells/, and lib/typ, lib/slow and verilog
 | Magic 8.3 | draws every cell from its Tcl template, writes GDS and LEF |
 | xschem | netlists the schematics |
 | Icarus Verilog (iverilog, vvp) | simulates the Verilog bodies and cmp8 |
-| OpenROAD flow scripts | `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl` gives the router's track pitches |
+| OpenROAD and its flow scripts | `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl` gives the router's track pitches and pdn.tcl the power grid that `strakel grid` runs in `openroad` |
 | ngspice 45, KLayout, Netgen | used by signoff |
 | signoff | the project's sign-off command; it judges DRC, abutment, LVS, extraction, LEF, models and the planted faults |
 | the IHP SG13G2 PDK | in `$PDK_ROOT/ihp-sg13g2` |
@@ -49,6 +49,7 @@ make views    # characterise (about ten minutes), then copy build/lib and build/
 | `strakel check all` or `CELL...` | runs `signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original` and passes its output and exit status through | nothing of its own |
 | `strakel picture all` or `CELL...` | draws build/gds/CELL.gds with KLayout and the kit's layer properties | doc/cells/CELL.png |
 | `strakel pins all` or `CELL...` | counts, for each signal pin of lef/CELL.lef, the Metal2 access columns at its worst placement (every offset of the 0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and flipped in x); exits non-zero when a pin has fewer than two | nothing |
+| `strakel grid [--folder lef] [--lef CELL=PATH] [--pdn FILE]` | runs the platform's power grid in OpenROAD over every drawn cell placed under its TopMetal1 stripes, compares the Metal2 and Metal3 pads of every via stack with the cells' obstructions and pins, and prints the stacks, the pad sizes, every overlap and every gap under the spacing; exits non-zero on any overlap or gap (see Rail grid) | build/grid/ |
 | `strakel char [CELL...] [--corner typ,slow]` | simulates the netlists that `signoff extract` wrote (build/extracted/CELL.spice) with the kit's models, one ngspice session in one thread per corner, the corners side by side, and writes whole Liberty libraries and the Verilog views with their specify blocks; prints the transient count of each corner and the wall time | build/lib/CORNER/CELL.lib, build/verilog/CELL.v, build/char/CORNER/ |
 | `strakel compare [CELL...] [--corner typ,slow]` | reads, for each first-wave cell and corner, lib/CORNER/CELL.lib and the kit Liberty, and prints area, the slowest rise and fall arc, energy and leakage of the cell and of its kit equivalent at 96.6 ps input slew and 6 fF load as a reStructuredText table, walking lbbit_1 only through the input states that its legal pair (EQI ^ EQIN) allows; `--kit-only` leaves lib/ unread and `--candidates` adds every kit equivalent considered | nothing |
 | `strakel sim cmp8 --a BITS --b BITS` | compiles the Verilog bodies and blocks/cmp8/cmp8.v in Icarus, runs one precharge and evaluate cycle, and prints the LT, Equal and EQ rows of Table I from bit 8 to bit 1, with cmp8's lt and eq. LT is read as the complement of each slice's `ltn` wire, Equal from `eql` and EQ from the slice's EQI pin. The command stops when a slice's EQIN is not the complement of its EQI | build/sim/cmp8/ |
@@ -95,11 +96,34 @@ verilog/NAME.v is the written body with a specify block whose delays are the typ
 
 A missing tool, kit file or cell stops a command with a one-line message and a non-zero exit, and leaves nothing half written in tech/, lef/ or build/.
 
+## Rail grid
+
+The platform's pdn.tcl joins every Metal1 rail to each TopMetal1 stripe that crosses it with a via stack, and pdngen runs at floorplan, before any cell is placed. Neither pdngen nor the detailed router reports a stack that lands on a cell's own Metal2, so `strakel grid` places the cells under the stripes and compares the stacks with them.
+
+strakel/rail_grid.tcl reads the kit's tech and cell LEF, DoubleSite.lef and each drawn cell's LEF, in that order, into `openroad -threads 1`. The floorplan has the flow's CoreSite and DoubleSite rows (`-additional_sites DoubleSite`) and tracks (make_tracks.tcl), 210 sites wide inside the platform's 17.5 um core margin, and as many rows as the placements need. pdngen then builds the grid of the pdn script, which is the platform's pdn.tcl unless `--pdn` names another (the flow's PDN_TCL). Every drawn cell is placed on the DoubleSite rows in each orientation that the detailed placer gives them (R0 and MY on R0 rows, MX and R180 on MX rows), with sg13g2_inv_1 on its left and sg13g2_nand2_1 on its right in both kit rows. In each orientation the cell is set once under the first VDD stripe and once under the first VSS stripe, at every 0.96 um (two sites) of the stripe's centre along the cell, so the 1.84 um pads cover each of its three rails from end to end. `check_placement` must pass.
+
+The Metal2 and Metal3 boxes of every via of the power nets are compared with every instance's Metal2 and Metal3 obstructions and pin shapes, placed by the instance's transform. Shapes that overlap or touch are an overlap. A gap is judged by the tech LEF's SPACINGTABLE for the layer, taking the width of the wider shape and the parallel run length of the two. That is 0.21 um for the stacks' pads, and 0.24 um only beside a shape wider than 0.39 um along a run of more than 1 um.
+
+The command stops with a one-line message when a LEF, the pdn script or `openroad` is missing, when OpenROAD or pdngen fails, when the grid has no via stack from Metal1, when a line of the results cannot be read, and when some orientation of a cell has a stretch of rail that no stack covers.
+
+`strakel grid` on commit 5fca1a1, with the committed LEF views, took 1.5 s in OpenROAD and 2.0 s in all:
+
+| Result | Value |
+|---|---|
+| via stacks from Metal1 | 704 (302 under the core stripes, 402 under the ring) |
+| Metal2 pad of a core stack | 1.84 x 0.29 um, inside the 0.44 um rail in y |
+| Metal3 pad of a core stack | 1.93 x 0.20 um, inside the 0.44 um rail in y |
+| placements | 200 of the four cells, with 800 kit cells |
+| overlaps | 24, all on Metal2 over the VDD rail: dor8_k2 16 (8 on each of the x and f jumpers), ckpd_4 8 (the PCK jumper) |
+| gaps under 0.21 um | 8, dor8_k2 4 and ckpd_4 4, where a jumper passes an end of a pad |
+
+lbbit_1 and dlatn_1 have neither. The counts depend on the 0.96 um step, because a jumper meets a pad at two steps in each orientation. A run of rail_grid.tcl with the platform's tech and cell LEF, which the flow reads, in place of the kit's gave the same pads and counts. tests/test_grid.py runs the check on the committed views and requires no overlap and no gap, so it fails until dor8_k2 and ckpd_4 cross the VDD rail in GatPoly.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| strakel/ | the tool; strakel/templates/ holds the Magic Tcl macros shared by every cell (rails, ties, well, guard ring, pins) |
+| strakel/ | the tool; strakel/templates/ holds the Magic Tcl macros shared by every cell (rails, ties, well, guard ring, pins), and strakel/rail_grid.tcl the OpenROAD script of `strakel grid` |
 | cells/NAME/ | the layout template NAME.tcl.j2, the xschem schematic and symbol, and the Verilog body NAME.v |
 | blocks/NAME/ | structural Verilog of a block and its Icarus testbench |
 | tech/ | template.toml, generated by `strakel template` |
