@@ -332,8 +332,11 @@ def report(data, tables, cells):
     counts = {net: sum(1 for stack in found if stack["net"] == net) for net in NETS}
     core = data["core"]
     inside = sum(1 for stack in found if core[0] <= stack["at"][0] <= core[2])
+    stripes = {net: sum(1 for stripe in data["stripes"] if stripe["net"] == net
+                        and core[0] <= stripe["box"][0] and stripe["box"][2] <= core[2]) for net in NETS}
     lines = [f"via stacks from Metal1: {len(found)} ({', '.join(f'{net} {count}' for net, count in counts.items())}), "
-             f"{inside} inside the core and {len(found) - inside} under the ring"]
+             f"{inside} inside the core and {len(found) - inside} under the ring",
+             f"TopMetal1 stripes inside the core: {', '.join(f'{net} {count}' for net, count in stripes.items())}"]
     for (layer, width, height, rail, past), count in sorted(pad_sizes(data, found).items()):
         if past:
             relation = f"reaching {um(past)} um past the {um(rail)} um rail in y"

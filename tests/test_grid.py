@@ -43,6 +43,7 @@ def test_small_case_report_counts_every_fault():
     lines, faults = grid.report(small(), TABLES, [])
     assert faults == 2
     assert lines[0].startswith("via stacks from Metal1: 1 (VDD 1, VSS 0)")
+    assert lines[1] == "TopMetal1 stripes inside the core: VDD 1, VSS 0"
     assert "Metal2 pad 1.840 x 0.290 um at 1 stacks, inside the 0.440 um rail in y" in lines
     assert lines[-1] == "rail grid: 1 stacks, 0 cell instances, 1 overlaps, 1 gaps under the spacing"
 
