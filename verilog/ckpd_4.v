@@ -8,6 +8,6 @@ module ckpd_4 (CK, PCK);
 
   specify
     // cell_rise and cell_fall of pin PCK related CK at 0.0966 ns and 0.006 pF in lib/typ/ckpd_4.lib
-    (CK => PCK) = (0.0411744, 0.0385867);
+    (CK => PCK) = (0.0419455, 0.0392287);
   endspecify
 endmodule
