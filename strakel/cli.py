@@ -78,19 +78,23 @@ def command_sim(arguments):
 
 def command_pins(arguments):
     root = project_root()
-    cells = selected_cells(arguments.cells, root)
-    data = template.load(root / "tech" / "template.toml")
-    short = 0
-    print(f"{'cell':10} {'pin':6} {'columns':>7}  worst placement")
+    if arguments.lef and arguments.cells != ["all"]:
+        cells = arguments.cells
+    else:
+        cells = selected_cells(arguments.cells, root)
+    site_lef = root / "lef" / "DoubleSite.lef"
+    short, total = 0, 0
     for cell in cells:
-        macro = pins.read_macro(root / arguments.folder / f"{cell}.lef")
-        result = pins.access(macro, data)
+        lef = Path(arguments.lef) if arguments.lef else root / "lef" / f"{cell}.lef"
+        result = pins.measure(cell, lef, site_lef, root / "build" / "pins" / cell, arguments.timeout)
+        print(f"{cell} ({lef})")
+        print(f"{'pin':8} {'least':>5} {'offset':>6}  {'flip':4} {'placements':>10}")
         for name, worst in result.items():
-            flip = "MY" if worst["flipped"] else "R0"
-            extra = f", also on {' '.join(worst['other_layers'])}" if worst["other_layers"] else ""
-            print(f"{cell:10} {name:6} {worst['columns']:>7}  {flip}, tracks offset {worst['phase']:.2f} um{extra}")
+            print(f"{name:8} {worst['points']:>5} {worst['offset']:>6}  {worst['orient']:4} {worst['placements']:>10}")
+        print()
         short += len(pins.failing(result))
-    print(f"{short} pins with fewer than {pins.LEAST_COLUMNS} Metal2 access columns or with shapes above Metal1")
+        total += len(result)
+    print(f"{short} of {total} pins with fewer than {pins.LEAST_POINTS} access points")
     return 1 if short else 0
 
 
@@ -142,9 +146,11 @@ def parser():
     check.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     check.set_defaults(handler=command_check)
 
-    access = commands.add_parser("pins", help="count the Metal2 access columns of each signal pin in the LEF views")
+    access = commands.add_parser("pins", help="run OpenROAD's pin access search on each cell at every placement")
     access.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
-    access.add_argument("--folder", default="lef", help="folder of the LEF views (default lef)")
+    access.add_argument("--lef", default=None, metavar="PATH", help="LEF holding the cells (default lef/CELL.lef)")
+    access.add_argument("--timeout", type=float, default=pins.TIMEOUT, metavar="SECONDS",
+                        help=f"time-out of each OpenROAD run (default {pins.TIMEOUT})")
     access.set_defaults(handler=command_pins)
 
     image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")

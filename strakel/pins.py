@@ -1,13 +1,20 @@
-import math
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
+from strakel import template
 from strakel.errors import StrakelError
 
-PIN_LAYER = "Metal1"
+SCRIPT = Path(__file__).with_name("pin_access.tcl")
 ACCESS_LAYER = "Metal2"
-LEAST_COLUMNS = 2
-STUB_WIDTHS = 3
+LEAST_POINTS = 2
+TIMEOUT = 300
+OFFSETS = range(7)
+PLACEMENTS = [(orient, offset) for orient in ("R0", "MY") for offset in OFFSETS]
+ACCESS = re.compile(r"access (\S+) (\d+) (R0|MY) (\S+) (\d+)")
+POINT = re.compile(r"point (\S+) (\d+) (R0|MY) (\S+) (-?\d+) (-?\d+) (\S+)")
 UPPER_LAYERS = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
                 "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 RECT = re.compile(r"^RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;$")
@@ -85,120 +92,116 @@ def read_macro(path, name=None):
     return cell
 
 
-def phases(site_width, pitch, limit=1000):
-    """Offsets of the router's track grid against a cell placed on any site."""
-    found = set()
-    for index in range(limit):
-        found.add(round(math.fmod(index * site_width, pitch), 6) % round(pitch, 6))
-    return sorted(round(value, 6) for value in found)
+def _lines(path):
+    try:
+        return Path(path).read_text(errors="replace").splitlines()
+    except OSError:
+        return []
 
 
-def _mirrored(rect, width):
-    x1, y1, x2, y2 = rect
-    return (round(width - x2, 6), y1, round(width - x1, 6), y2)
+def _failure(folder):
+    """The line that says why OpenROAD stopped: the LEF parser's complaint, else the Tcl error."""
+    output = [line.strip() for line in _lines(folder / "openroad.log") if line.strip()]
+    errors = [line.strip() for line in _lines(folder / "openroad.err") if line.strip()]
+    for line in output:
+        if "LEFPARS" in line:
+            return line.split("Error: ", 1)[-1]
+    for line in output + errors:
+        if line.startswith("Error:"):
+            return line
+    lines = errors or output
+    return lines[-1] if lines else "no message"
 
 
-def _apart(box, rects, spacing):
-    x1, y1, x2, y2 = box
-    for left, bottom, right, top in rects:
-        if left < x2 + spacing - 1e-9 and right > x1 - spacing + 1e-9 and bottom < y2 + spacing - 1e-9 \
-                and top > y1 - spacing + 1e-9:
-            return False
-    return True
+def run(cell, lef, site_lef, folder, timeout=TIMEOUT):
+    """OpenROAD's pin access search on the cell at every placement, as the text of its standard output."""
+    lef, site_lef, folder = Path(lef).resolve(), Path(site_lef).resolve(), Path(folder)
+    for path in (lef, site_lef):
+        if not path.is_file():
+            raise StrakelError(f"cannot read {path}: no such file")
+    if shutil.which("openroad") is None:
+        raise StrakelError("openroad is not on PATH")
+    kit = template.kit_files(template.KIT)
+    tracks = template.flow_tracks_file(template.KIT)
+    for path in (kit["tech_lef"], kit["cell_lef"], tracks):
+        if not path.is_file():
+            raise StrakelError(f"cannot read {path}: no such file")
+
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    environment = dict(os.environ, PIN_CELL=cell, PIN_LEF=str(lef), PIN_SITE_LEF=str(site_lef),
+                       PIN_TECH_LEF=str(kit["tech_lef"]), PIN_KIT_LEF=str(kit["cell_lef"]), PIN_TRACKS=str(tracks))
+    command = ["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", str(SCRIPT)]
+    output, errors = folder / "openroad.log", folder / "openroad.err"
+    with open(output, "w") as out, open(errors, "w") as err:
+        try:
+            code = subprocess.run(command, cwd=folder, env=environment, stdin=subprocess.DEVNULL, stdout=out,
+                                  stderr=err, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise StrakelError(f"{cell}: openroad timed out after {timeout:g} s; log in {output}") from None
+    if code != 0:
+        raise StrakelError(f"{cell}: openroad exited with {code}: {_failure(folder)} (run folder {folder})")
+    return output.read_text()
 
 
-def _inside(x, y, rects):
-    return any(x1 - 1e-9 <= x <= x2 + 1e-9 and y1 - 1e-9 <= y <= y2 + 1e-9 for x1, y1, x2, y2 in rects)
-
-
-def columns(pin, others, metal2, size, tracks, landings, rules):
-    """Track positions at which a single-cut Via1 can stand on the pin.
-
-    The via's centre lies on the pin's merged Metal1, its Metal1 landing stays inside the cell and
-    the Metal1 spacing away from every other Metal1 shape of the cell, and its Metal2 with a stub of
-    three Metal2 widths up or down stays the Metal2 spacing away from every Metal2 shape of the cell.
-    """
-    width, height = size
-    wire = rules["metal2_width"]
-    found = set()
-    for x in tracks:
-        for landing_width, landing_height in landings:
-            half = landing_height / 2
-            stub = STUB_WIDTHS * wire
-            # the feasible centres form intervals whose ends are among these heights
-            heights = [half, height - half]
-            for x1, y1, x2, y2 in pin:
-                if x1 - 1e-9 <= x <= x2 + 1e-9:
-                    heights += [y1, y2]
-            for bottom, top in [(rect[1], rect[3]) for rect in others]:
-                heights += [bottom - rules["metal1_spacing"] - half, top + rules["metal1_spacing"] + half]
-            for bottom, top in [(rect[1], rect[3]) for rect in metal2]:
-                heights += [bottom - rules["metal2_spacing"] - stub - half, top + rules["metal2_spacing"] + stub + half]
-            for y in sorted(set(round(value, 6) for value in heights)):
-                if not _inside(x, y, pin) or x in found:
-                    continue
-                landing = (x - landing_width / 2, y - half, x + landing_width / 2, y + half)
-                if landing[0] < -1e-9 or landing[2] > width + 1e-9 or landing[1] < -1e-9 or landing[3] > height + 1e-9:
-                    continue
-                if not _apart(landing, others, rules["metal1_spacing"]):
-                    continue
-                up = (x - wire / 2, landing[1], x + wire / 2, landing[3] + stub)
-                down = (x - wire / 2, landing[1] - stub, x + wire / 2, landing[3])
-                if _apart(up, metal2, rules["metal2_spacing"]) or _apart(down, metal2, rules["metal2_spacing"]):
-                    found.add(x)
-                    break
-    return found
-
-
-def access(cell, data):
-    """Least count of Metal2 access columns of each signal pin over every phase and both x flips."""
-    router = data["tracks"][ACCESS_LAYER]
-    pitch = router["x_pitch"]
-    landings = [tuple(landing) for landing in data["via1"]["metal1_landings"]]
-    rules = {
-        "metal1_spacing": data["tracks"][PIN_LAYER]["spacing"],
-        "metal2_spacing": router["spacing"],
-        "metal2_width": router["width"],
-    }
-    width, height = cell["width"], cell["height"]
-    metal1 = {name: pin["layers"].get(PIN_LAYER, []) for name, pin in cell["pins"].items()}
-    metal2 = list(cell["obstructions"].get(ACCESS_LAYER, []))
-    for other in cell["pins"].values():
-        metal2 += other["layers"].get(ACCESS_LAYER, [])
-    result = {}
-    for name, pin in cell["pins"].items():
-        if pin["use"] in ("POWER", "GROUND"):
+def parse(text, cell, source="openroad output"):
+    """Access point counts of each signal pin at each placement, from the script's access and point lines."""
+    counts, points = {}, {}
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        words = line.split()
+        if not words or words[0] not in ("access", "point"):
             continue
-        rects = metal1[name]
-        if not rects:
-            raise StrakelError(f"{cell['name']}: pin {name} has no {PIN_LAYER} shape")
-        foreign = list(cell["obstructions"].get(PIN_LAYER, []))
-        for other, shapes in metal1.items():
-            if other != name:
-                foreign += shapes
-        layers = sorted(layer for layer in pin["layers"] if layer in UPPER_LAYERS)
-        worst = None
-        for flip in (False, True):
-            turn = (lambda rect: _mirrored(rect, width)) if flip else (lambda rect: rect)
-            shapes = [turn(rect) for rect in rects]
-            others = [turn(rect) for rect in foreign]
-            blockers = [turn(rect) for rect in metal2]
-            for phase in phases(data["site"]["width"], pitch):
-                first = math.ceil((phase - 1e-9) / pitch)
-                tracks = [index * pitch - phase + router["x_offset"] for index in range(first, int(width / pitch) + 2)]
-                tracks = [round(x, 6) for x in tracks if -1e-9 <= x <= width + 1e-9]
-                count = len(columns(shapes, others, blockers, (width, height), tracks, landings, rules))
-                if worst is None or count < worst["columns"]:
-                    worst = {"columns": count, "phase": phase, "flipped": flip}
-        worst["other_layers"] = layers
-        result[name] = worst
+        pattern = ACCESS if words[0] == "access" else POINT
+        match = pattern.fullmatch(line)
+        if not match or match.group(1) != cell or int(match.group(2)) not in OFFSETS:
+            raise StrakelError(f"{source}, line {number}: unparsed line {line!r}")
+        key = (match.group(4), match.group(3), int(match.group(2)))
+        if words[0] == "access":
+            if key in counts:
+                raise StrakelError(f"{source}, line {number}: second access line for {key[0]} at {key[2]} {key[1]}")
+            counts[key] = int(match.group(5))
+        else:
+            points[key] = points.get(key, 0) + 1
+
+    pin_names = list(dict.fromkeys(pin for pin, _, _ in counts))
+    if not pin_names:
+        raise StrakelError(f"{source}: no access line for {cell}")
+    for pin in pin_names:
+        for orient, offset in PLACEMENTS:
+            if (pin, orient, offset) not in counts:
+                raise StrakelError(f"{source}: no access line for {pin} at {offset} {orient}")
+    for key in set(counts) | set(points):
+        if points.get(key, 0) != counts.get(key, 0):
+            raise StrakelError(f"{source}: {key[0]} at {key[2]} {key[1]} has {points.get(key, 0)} point lines "
+                               f"against an access count of {counts.get(key, 0)}")
+    return {pin: {(orient, offset): counts[(pin, orient, offset)] for orient, offset in PLACEMENTS}
+            for pin in pin_names}
+
+
+def least(counts):
+    """Least count of each pin, at the first placement in PLACEMENTS order that has it."""
+    result = {}
+    for pin, placements in counts.items():
+        fewest = min(placements.values())
+        orient, offset = next(place for place in PLACEMENTS if placements[place] == fewest)
+        result[pin] = {
+            "points": fewest,
+            "orient": orient,
+            "offset": offset,
+            "placements": sum(1 for count in placements.values() if count == fewest),
+        }
     return result
 
 
 def failing(result):
-    """Pins with fewer access columns than the rule asks, or with shapes on Via1 and above."""
-    return {name: worst for name, worst in result.items()
-            if worst["columns"] < LEAST_COLUMNS or worst["other_layers"]}
+    return {pin: worst for pin, worst in result.items() if worst["points"] < LEAST_POINTS}
+
+
+def measure(cell, lef, site_lef, folder, timeout=TIMEOUT):
+    text = run(cell, lef, site_lef, folder, timeout)
+    return least(parse(text, cell, str(Path(folder) / "openroad.log")))
 
 
 def side_clearance(cell, data):

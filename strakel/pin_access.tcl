@@ -1,31 +1,42 @@
 set cell $::env(PIN_CELL)
-set kit_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
-set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
-set site_lef [file normalize [file join [file dirname [info script]] .. lef DoubleSite.lef]]
-if {[info exists ::env(PIN_LEF)]} {
-  set cell_lef $::env(PIN_LEF)
-} else {
-  set cell_lef $kit_lef/sg13g2_stdcell.lef
-}
+set cell_lef $::env(PIN_LEF)
 set orients {R0 MY}
 set offsets {0 1 2 3 4 5 6}
 set site_pitch 480
 set period 3360
 set double_height 7560
 
-read_lef $kit_lef/sg13g2_tech.lef
-read_lef $kit_lef/sg13g2_stdcell.lef
-read_lef $site_lef
+read_lef $::env(PIN_TECH_LEF)
+read_lef $::env(PIN_KIT_LEF)
+read_lef $::env(PIN_SITE_LEF)
+
+# the cell's macro
+set stream [open $cell_lef]
+set text [read $stream]
+close $stream
+set body {}
+set state outside
+foreach line [split $text \n] {
+  set words [regexp -all -inline {\S+} $line]
+  if {$state eq "outside"} {
+    if {$words eq [list MACRO $cell]} {
+      set state inside
+    }
+  } elseif {$words eq [list END $cell]} {
+    set state closed
+    break
+  } else {
+    lappend body $line
+  }
+}
+if {$state ne "closed"} {
+  error "no MACRO $cell in $cell_lef"
+}
+set body [join $body \n]
 
 # one renamed copy of the cell per placement
 # Every placement needs a master of its own because the access points kept in
 # the database name their master pin but not the placement they were found for.
-set stream [open $cell_lef]
-set text [read $stream]
-close $stream
-if {![regexp "\nMACRO $cell\n(.*?)\nEND $cell\n" $text -> body]} {
-  error "no MACRO $cell in $cell_lef"
-}
 set copies [open $cell.copies.lef w]
 puts $copies "VERSION 5.7 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;"
 foreach orient $orients {
@@ -83,7 +94,7 @@ initialize_floorplan -die_area [list 0 0 [expr {($core_x * 2 + $core_width) / 10
   -core_area [list [expr {$core_x / 1000.0}] [expr {$core_y / 1000.0}] \
                 [expr {($core_x + $core_width) / 1000.0}] [expr {$core_top / 1000.0}]] \
   -site CoreSite -additional_sites DoubleSite
-source $platform/make_tracks.tcl
+source $::env(PIN_TRACKS)
 set_routing_layers -signal Metal2-Metal5
 
 set block [ord::get_db_block]
@@ -93,10 +104,16 @@ if {$period % $track_pitch != 0 || ($core_x - $track_x) % $track_pitch != 0} {
   error "Metal2 tracks from $track_x at pitch $track_pitch are out of step with the sites"
 }
 
-set site [[$master getSite] getName]
+set site [$master getSite]
+if {$site eq "NULL"} {
+  error "$cell names no site"
+}
+if {[$site getWidth] != $site_pitch} {
+  error "site [$site getName] is [$site getWidth] wide, not $site_pitch"
+}
 set row_found 0
 foreach row [$block getRows] {
-  if {[[$row getSite] getName] eq $site && [lindex [$row getOrigin] 1] == $core_y} {
+  if {[[$row getSite] getName] eq [$site getName] && [lindex [$row getOrigin] 1] == $core_y} {
     if {[$row getOrient] ne "R0"} {
       error "row [$row getName] at the core bottom is [$row getOrient]"
     }
@@ -104,7 +121,7 @@ foreach row [$block getRows] {
   }
 }
 if {!$row_found} {
-  error "no $site row at the core bottom"
+  error "no [$site getName] row at the core bottom"
 }
 set slot_index 0
 foreach orient $orients {
