@@ -13,6 +13,7 @@ LEAST_POINTS = 2
 TIMEOUT = 300
 OFFSETS = range(7)
 PLACEMENTS = [(orient, offset) for orient in ("R0", "MY") for offset in OFFSETS]
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 ACCESS = re.compile(r"access (\S+) (\d+) (R0|MY) (\S+) (\d+)")
 POINT = re.compile(r"point (\S+) (\d+) (R0|MY) (\S+) (-?\d+) (-?\d+) (\S+)")
 UPPER_LAYERS = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -115,6 +116,8 @@ def _failure(folder):
 
 def run(cell, lef, site_lef, folder, timeout=TIMEOUT):
     """OpenROAD's pin access search on the cell at every placement, as the text of its standard output."""
+    if not NAME.fullmatch(cell):
+        raise StrakelError(f"{cell!r} is not a cell name")
     lef, site_lef, folder = Path(lef).resolve(), Path(site_lef).resolve(), Path(folder)
     for path in (lef, site_lef):
         if not path.is_file():
@@ -205,7 +208,10 @@ def measure(cell, lef, site_lef, folder, timeout=TIMEOUT):
 
 
 def side_clearance(cell, data):
-    """Metal2 shapes nearer a side edge than the Metal2 spacing, where a neighbour's access column can run."""
+    """Metal2 shapes nearer a side edge than the Metal2 spacing.
+
+    The search places the cell alone, so it cannot see such a shape block a neighbour's access point.
+    """
     spacing = data["tracks"][ACCESS_LAYER]["spacing"]
     shapes = list(cell["obstructions"].get(ACCESS_LAYER, []))
     for pin in cell["pins"].values():

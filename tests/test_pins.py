@@ -208,6 +208,11 @@ def test_missing_default_lef_fails(project):
     one_line_failure(run_strakel(["pins", "access_case"], cwd=project), r"cannot read .*lef/access_case.lef")
 
 
+def test_path_as_cell_name_fails(project):
+    one_line_failure(run_strakel(["pins", "--lef", str(KIT_LEF), "../sg13g2_inv_1"], cwd=project),
+                     "'../sg13g2_inv_1' is not a cell name")
+
+
 def test_lef_without_the_macro_fails(project):
     one_line_failure(run_strakel(["pins", "--lef", str(CASES / "metal2_near_side.lef"), "no_such_cell"], cwd=project),
                      "openroad exited with 1: Error: pin_access.tcl, [0-9]+ no MACRO no_such_cell in")
