@@ -87,7 +87,8 @@ def command_pins(arguments):
     for cell in cells:
         lef = Path(arguments.lef) if arguments.lef else root / "lef" / f"{cell}.lef"
         result = pins.measure(cell, lef, site_lef, root / "build" / "pins" / cell, arguments.timeout)
-        print(f"{cell} ({lef})")
+        shown = lef.resolve().relative_to(root.resolve()) if lef.resolve().is_relative_to(root.resolve()) else lef
+        print(f"{cell} ({shown})")
         print(f"{'pin':8} {'least':>5} {'offset':>6}  {'flip':4} {'placements':>10}")
         for name, worst in result.items():
             print(f"{name:8} {worst['points']:>5} {worst['offset']:>6}  {worst['orient']:4} {worst['placements']:>10}")
