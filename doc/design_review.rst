@@ -603,6 +603,13 @@ blocking columns, the three single-cut landings read from the tech LEF, and
 the tracks read from make_tracks.tcl. OpenROAD's planar Metal1 access is not
 used for standard-cell pins, so counting via access only is right.
 
+The plan's pin rule later became OpenROAD's own search, and ``strakel pins``
+now runs the detailed router's ``pin_access`` (strakel/pin_access.tcl). The
+column count went with the old rule, and so did the cases of P2 to P4 and P9.
+P7's side-edge check stays, because the search places each cell alone, and
+P8's LEF reader stays for the build's LEF tests, covered now by
+test_kit_macros_are_read and test_macro_property_is_read.
+
 Review of the characterisation (step 4)
 ---------------------------------------
 

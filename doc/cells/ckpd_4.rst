@@ -35,8 +35,8 @@ VSS    ground     Metal1 rails at y = 0 and y = 7.56 um
 
 CK is a horizontal Metal1 bar of 1.30 x 0.23 um in the lower row
 (y = 1.57 to 1.80 um). PCK is a bar of 1.62 x 0.29 um in the upper row
-(y = 5.715 to 6.005 um). ``strakel pins ckpd_4`` counts at least two Metal2
-access columns for CK and three for PCK at every placement against the
+(y = 5.715 to 6.005 um). ``strakel pins ckpd_4`` on commit 3c5643d finds at
+least 3 access points on CK and on PCK at every placement against the
 router's 0.42 um Metal2 tracks, unflipped and flipped in x, which meets the
 plan's pin rule. The CK wire
 leaves towards the bottom edge and the PCK wire towards the top edge, so

@@ -49,10 +49,10 @@ VSS    inout      ground, Metal1 rails at y = 0 and y = 7.56 um
 
 Each signal pin has a horizontal Metal1 bar 0.21 um high. D is 1.495 um long
 at y = 1.45 um, Q is 1.205 um long at y = 2.205 um and GN is 1.285 um long at
-y = 6.44 um. The cell has no Metal2. ``strakel pins dlatn_1`` counts at least
-3, 2 and 2 Metal2 access columns for D, Q and GN at every placement against
-the router's 0.42 um Metal2 tracks, unflipped and flipped in x, which meets
-the plan's pin rule.
+y = 6.44 um. The cell has no Metal2. ``strakel pins dlatn_1`` on commit
+3c5643d finds at least 3 access points on each of D, Q and GN at every
+placement against the router's 0.42 um Metal2 tracks, unflipped and flipped
+in x, which meets the plan's pin rule.
 
 Devices
 -------

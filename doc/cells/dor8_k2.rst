@@ -43,9 +43,9 @@ keeps 0.22 um from the VSS rail, which is wide metal, so a via landing
 anywhere on a bar leaves a legal run along the rail (M1.e). PCK and Z lie in
 the upper row between its bands at y = 5.845 to 6.055 um. Each bar starts
 its via centres on the 0.06 um grid on which the router's 0.42 um Metal2
-tracks fall against the 0.48 um sites, so ``strakel pins dor8_k2`` counts at
-least two Metal2 access columns for every signal pin at every placement,
-unflipped and flipped in x (Z has six).
+tracks fall against the 0.48 um sites. ``strakel pins dor8_k2`` on commit
+3c5643d finds at least 3 access points on every signal pin at every
+placement, unflipped and flipped in x.
 
 Devices
 -------

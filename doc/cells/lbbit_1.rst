@@ -172,11 +172,13 @@ each of which joins its gate's two drains, in the upper row's high lanes.
 The plan's rule is that OpenROAD's own pin access search finds at least two
 access points on every signal pin at each of the seven offsets of the
 0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and
-flipped in x. benches/pin_access.tcl places the cell at the 14 placements on
+flipped in x. ``strakel pins`` places the cell at the 14 placements on
 double-height rows made by ``initialize_floorplan -additional_sites``,
 applies the platform's make_tracks.tcl and runs the detailed router's
-``pin_access``. It was run with ``PIN_CELL=lbbit_1 PIN_LEF=lef/lbbit_1.lef
-openroad -no_init -exit benches/pin_access.tcl`` on commit 4c93f79.
+``pin_access`` (strakel/pin_access.tcl). The table was first taken with that
+script run directly in openroad on commit 4c93f79, and ``strakel pins
+lbbit_1`` on commit 3c5643d gives the same least counts at the same
+placements.
 
 The table gives, for each pin, the least number of access points over the 14
 placements and where it occurs (site offset and flip), and the least number
@@ -204,10 +206,7 @@ the jumper now runs at the height of the high lane with its vias at the two
 ends of B. The kit's sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_nor4_1, run the
 same way on single-height rows, have at least 3 access points, and at least
 3 apart, on every pin. Every access point that OpenROAD found is a Via1 on
-Metal1. ``strakel pins``, which still counts Metal2 columns from the LEF by
-the rule that the plan replaced, counts 1 column on A, B, G, EQIN, EQO
-and EQON. That is the pending row plan:lbbit_1:pin_access until the tool
-takes up OpenROAD's search.
+Metal1.
 
 Chain bench
 -----------
