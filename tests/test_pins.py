@@ -128,13 +128,24 @@ def test_kit_cells_pass(cell, tmp_path):
     assert not pins.failing(result)
 
 
-def test_case_cell_with_a_one_landing_pin_fails(tmp_path):
-    result = pins.measure("lbbit_1", CASES / "pin_access_eqo_one_landing.lef", SITE_LEF, tmp_path / "case")
-    SUMMARY.append("access points, least per pin, case pin_access_eqo_one_landing " + describe("lbbit_1", result))
-    # EQO, cut to one Via1 landing, still shows 4 points or more, so the case fails only on A and B, which the
-    # first drawing's Metal2 jumper over A blocks.
+def test_metal2_over_a_pin_leaves_it_without_access(tmp_path):
+    result = pins.measure("lbbit_1", CASES / "pin_access_metal2_over_a.lef", SITE_LEF, tmp_path / "case")
+    SUMMARY.append("access points, least per pin, case pin_access_metal2_over_a " + describe("lbbit_1", result))
     assert sorted(pins.failing(result)) == ["A", "B"]
     assert result["A"]["points"] == 0
+
+
+def test_case_cell_with_a_one_landing_pin_fails(tmp_path):
+    result = pins.measure("lbbit_1", CASES / "pin_access_eqo_one_landing.lef", SITE_LEF, tmp_path / "case")
+    listed = "plan:test:pins_one_landing" in pending_keys()
+    SUMMARY.append("access points, least per pin, case pin_access_eqo_one_landing " + describe("lbbit_1", result)
+                   + (" (listed miss in signoff/pending)" if listed else ""))
+    # the search finds several points on the one landing, a few nm apart, so the count cannot fail it
+    if listed:
+        assert "EQO" not in pins.failing(result), \
+            "plan:test:pins_one_landing is listed in signoff/pending but the one-landing EQO now fails"
+    else:
+        assert sorted(pins.failing(result)) == ["EQO"]
 
 
 def pending_keys():
