@@ -39,26 +39,13 @@ the upper row (x = 0.15 to 2.25 um, y = 5.715 to 6.005 um). The PCK net's
 Metal1 in the lower row belongs to the same LEF pin, because it reaches the
 bar through the poly crossing (see Layout).
 
-The plan's rule is that OpenROAD's own pin access search finds at least two
-access points on every signal pin at each of the seven offsets of the
-0.48 um site grid against the router's 0.42 um Metal2 tracks, unflipped and
-flipped in x. benches/pin_access.tcl was run with ``PIN_CELL=ckpd_4
-PIN_LEF=lef/ckpd_4.lef openroad -no_init -exit -threads 1
-benches/pin_access.tcl`` on the LEF of the first drawing (commit c5fced1)
-and on that of the present one (commit 70bd10b). The table gives, for each
-pin, the least number of access points over the 14 placements and the least
-number of them that lie more than 80 nm apart in x or y, counted as for
-lbbit_1.
-
-=====  =============  =============  ============  ============  ====================================
-Pin    Points, first  Apart, first   Points, now   Apart, now    Where the least now occurs
-=====  =============  =============  ============  ============  ====================================
-CK     3              3              3             3             0, 5, 6 R0; 2, 3, 4 MY
-PCK    3              3              11            11            4, 5 R0; 4, 5 MY
-=====  =============  =============  ============  ============  ====================================
-
-Both pins meet the rule at every placement, and every access point found is
-a Via1 on Metal1.
+``strakel pins ckpd_4`` on commit 769d18e runs OpenROAD's own pin access
+search at the seven offsets of the 0.48 um site grid against the router's
+0.42 um Metal2 tracks, unflipped and flipped in x. It finds at least 3 access
+points on CK (at 6 of the 14 placements, the first at offset 0 unflipped) and
+11 on PCK (at 4 placements, the first at offset 4 unflipped), so both pins
+meet the rule of two. The first drawing's LEF (commit c5fced1) gave 3 on each
+pin in the same search, run then as benches/pin_access.tcl.
 
 Devices
 -------
