@@ -4,7 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from strakel import characterise, compare, layout, picture, pins, schematic, simulate, site, template
+from strakel import characterise, compare, grid, layout, picture, pins, schematic, simulate, site, template
 from strakel.errors import StrakelError
 
 CHECKS = "drc,abutment,lvs,pex,lef,original"
@@ -78,20 +78,45 @@ def command_sim(arguments):
 
 def command_pins(arguments):
     root = project_root()
-    cells = selected_cells(arguments.cells, root)
-    data = template.load(root / "tech" / "template.toml")
-    short = 0
-    print(f"{'cell':10} {'pin':6} {'columns':>7}  worst placement")
+    if arguments.lef and arguments.cells != ["all"]:
+        cells = arguments.cells
+    else:
+        cells = selected_cells(arguments.cells, root)
+    site_lef = root / "lef" / "DoubleSite.lef"
+    short, total = 0, 0
     for cell in cells:
-        macro = pins.read_macro(root / arguments.folder / f"{cell}.lef")
-        result = pins.access(macro, data)
+        lef = Path(arguments.lef) if arguments.lef else root / "lef" / f"{cell}.lef"
+        result = pins.measure(cell, lef, site_lef, root / "build" / "pins" / cell, arguments.timeout)
+        shown = lef.resolve().relative_to(root.resolve()) if lef.resolve().is_relative_to(root.resolve()) else lef
+        print(f"{cell} ({shown})")
+        print(f"{'pin':8} {'least':>5} {'offset':>6}  {'flip':4} {'placements':>10}")
         for name, worst in result.items():
-            flip = "MY" if worst["flipped"] else "R0"
-            extra = f", also on {' '.join(worst['other_layers'])}" if worst["other_layers"] else ""
-            print(f"{cell:10} {name:6} {worst['columns']:>7}  {flip}, tracks offset {worst['phase']:.2f} um{extra}")
+            print(f"{name:8} {worst['points']:>5} {worst['offset']:>6}  {worst['orient']:4} {worst['placements']:>10}")
+        print()
         short += len(pins.failing(result))
-    print(f"{short} pins with fewer than {pins.LEAST_COLUMNS} Metal2 access columns or with shapes above Metal1")
+        total += len(result)
+    print(f"{short} of {total} pins with fewer than {pins.LEAST_POINTS} access points")
     return 1 if short else 0
+
+
+def command_grid(arguments):
+    root = project_root()
+    cells = layout.known_cells(root)
+    if not cells:
+        raise StrakelError("no cells under cells/")
+    folder = root / arguments.folder
+    lefs = {name: folder / f"{name}.lef" for name in ["DoubleSite", *cells]}
+    for given in arguments.lef:
+        name, separator, path = given.partition("=")
+        if not separator or not path or name not in lefs:
+            raise StrakelError(f"--lef {given!r} is not CELL=PATH for DoubleSite or one of {', '.join(cells)}")
+        lefs[name] = root / path
+    pdn = root / arguments.pdn if arguments.pdn else grid.platform_pdn()
+    lines, faults, seconds = grid.check(cells, lefs, pdn, root / "build" / "grid")
+    for line in lines:
+        print(line)
+    print(f"openroad wall time {seconds:.1f} s")
+    return 1 if faults else 0
 
 
 def command_picture(arguments):
@@ -142,10 +167,20 @@ def parser():
     check.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
     check.set_defaults(handler=command_check)
 
-    access = commands.add_parser("pins", help="count the Metal2 access columns of each signal pin in the LEF views")
+    access = commands.add_parser("pins", help="run OpenROAD's pin access search on each cell at every placement")
     access.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
-    access.add_argument("--folder", default="lef", help="folder of the LEF views (default lef)")
+    access.add_argument("--lef", default=None, metavar="PATH", help="LEF holding the cells (default lef/CELL.lef)")
+    access.add_argument("--timeout", type=float, default=pins.TIMEOUT, metavar="SECONDS",
+                        help=f"time-out of each OpenROAD run (default {pins.TIMEOUT})")
     access.set_defaults(handler=command_pins)
+
+    rail_grid = commands.add_parser("grid", help="run the platform's power grid over placed cells and compare "
+                                                 "its via stacks with their Metal2 and Metal3")
+    rail_grid.add_argument("--folder", default="lef", help="folder of the LEF views and DoubleSite.lef (default lef)")
+    rail_grid.add_argument("--lef", action="append", default=[], metavar="CELL=PATH",
+                           help="take one cell's LEF from PATH instead of the folder")
+    rail_grid.add_argument("--pdn", default=None, help="power grid script (default the platform's pdn.tcl)")
+    rail_grid.set_defaults(handler=command_grid)
 
     image = commands.add_parser("picture", help="draw the built layout into doc/cells/CELL.png with KLayout")
     image.add_argument("cells", nargs="+", metavar="CELL", help="all, or cell names")
