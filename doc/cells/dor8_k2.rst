@@ -206,14 +206,19 @@ Figures
 =========================  ============  ==========================================================================================
 Figure                     Value         Run
 =========================  ============  ==========================================================================================
-dor8_k2.area_um2           47.174 um2    ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 9ea20b1
+dor8_k2.area_um2           47.174 um2    ``signoff run signoff/strakel.toml --only drc,abutment,lvs,pex,lef,original`` on commit 71561eb
 dor8_k2.wiring_fF          8.60 fF       the same run
 =========================  ============  ==========================================================================================
 
 In that run every dor8_k2 item of drc, abutment, lvs, pex, lef and original
-passed. ckpd_4 could not be built there, because the shared macros now stop
-on its PCK jumper in the VDD rail band, so the abutment sample held no
-ckpd_4. The wiring on ``x`` is 1.86 fF and on ``f`` 3.69 fF.
+passed, and the abutment rows held 84 side-by-side junctions of the four
+drawn cells and the kit's three. The cell's sources render the same Magic
+script there as at commit 9ea20b1, on which the views below were made. The
+wiring on ``x`` is 1.86 fF and on ``f`` 3.69 fF.
+
+``strakel grid`` on commit 71561eb, with the committed LEF views, found none
+of the 704 via stacks of the platform's power grid over a cell's Metal2 or
+Metal3 and no gap under the spacing.
 
 Pin access
 ----------
@@ -248,11 +253,8 @@ Z       4                1 R0; 0 MY                          4           1 R0; 0
 Every pin meets the plan's rule of two access points, by both counts, and
 every access point is a Via1 on Metal1. The pins of the first drawing were
 bars 1.07 um long, which the old rule of two Metal2 columns required.
-``strakel pins``, which still counts Metal2 access columns from the LEF by
-that old rule, counts no column on D0 to D7 (3 on PCK and 5 on Z), so
-tests/test_pins.py fails for dor8_k2 until the tool takes up OpenROAD's
-search or signoff/pending lists plan:dor8_k2:pin_access as it lists
-lbbit_1's.
+``strakel pins dor8_k2``, which runs the same search, gave the same least
+counts on commit 71561eb.
 
 Characteristics
 ---------------
