@@ -223,17 +223,18 @@ Metal3 and no gap under the spacing.
 Pin access
 ----------
 
-benches/pin_access.tcl places the cell at the seven offsets of the 0.48 um
+``strakel pins dor8_k2`` places the cell at the seven offsets of the 0.48 um
 site grid against the router's 0.42 um Metal2 tracks, unflipped and flipped
 in x, on double-height rows made by ``initialize_floorplan
 -additional_sites``, applies the platform's make_tracks.tcl and runs the
-detailed router's ``pin_access``. It was run with ``PIN_CELL=dor8_k2
-PIN_LEF=$PWD/lef/dor8_k2.lef openroad -no_init -no_splash -exit -threads 1
-benches/pin_access.tcl`` from build/pins on commit 9ea20b1.
+detailed router's ``pin_access`` (strakel/pin_access.tcl). It was run on
+commit 71561eb, and the same search from benches/pin_access.tcl, before it
+moved into the tool, gave the same counts on commit 9ea20b1.
 
 The table gives, for each pin, the least number of access points over the 14
 placements and where it occurs (site offset and flip), and the least number
-of them that lie more than 80 nm apart in x or y.
+of them that lie more than 80 nm apart in x or y, read from the point lines
+of the run's log (build/pins/dor8_k2/openroad.log).
 
 ======  ===============  ==================================  ==========  ==========================
 Pin     Access points    Where the least occurs              Apart       Where the least occurs
@@ -253,8 +254,6 @@ Z       4                1 R0; 0 MY                          4           1 R0; 0
 Every pin meets the plan's rule of two access points, by both counts, and
 every access point is a Via1 on Metal1. The pins of the first drawing were
 bars 1.07 um long, which the old rule of two Metal2 columns required.
-``strakel pins dor8_k2``, which runs the same search, gave the same least
-counts on commit 71561eb.
 
 Characteristics
 ---------------
