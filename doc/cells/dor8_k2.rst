@@ -62,10 +62,10 @@ MF     nMOS  7.28 (8 x     Was 5.46 um in six fingers. The poly crossings
                            that the extraction leaves out (see Crossing
                            resistance), which costs about 2 ps of D to Z at
                            typ, and in scratch runs eight fingers won back
-                           1.6 ps of it. Its height
-                           is the upper nMOS band less 0.33 um from the
-                           ptap strip (pSD.j with pSD.c1). It cuts the
-                           supply path while PCK is low.
+                           1.6 ps of it. Its height is the upper nMOS band
+                           less 0.33 um from the ptap strip (pSD.j with
+                           pSD.c1). It cuts the supply path while PCK is
+                           low.
 MP     pMOS  1.00          Restores ``x`` within 135 ps of PCK falling at
                            typ.
 MK     pMOS  0.60          The strong keeper required of this cell. It is the
