@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -28,6 +30,32 @@ def test_committed_views_keep_clear_of_the_via_stacks(tmp_path):
     SUMMARY.extend(line for line in lines if not line.startswith(("overlap ", "gap ")))
     SUMMARY.append(f"rail grid openroad wall time {seconds:.1f} s")
     assert faults == 0, "\n".join(line for line in lines if line.startswith(("overlap ", "gap ")))
+
+
+def planted_copy(folder, patches):
+    shutil.copytree(ROOT / "strakel", folder / "strakel", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "tech", folder / "tech")
+    shutil.copytree(ROOT / "cells" / "dor8_k2", folder / "cells" / "dor8_k2")
+    for name in patches:
+        with open(ROOT / "tests" / "faults" / name) as patch:
+            subprocess.run(["patch", "-p1", "--quiet"], cwd=folder, stdin=patch, check=True)
+    return run_strakel(["build", "dor8_k2"], cwd=folder, env={"PYTHONPATH": str(folder)})
+
+
+def test_planted_jumper_is_refused_by_the_build(tmp_path):
+    result = planted_copy(tmp_path, ["dor8_x_jumper_over_vdd.patch"])
+    assert result.returncode != 0
+    assert "metal2 shape 3.02 3.05 3.22 4.74 um lies 0.000 um from the VDD rail's centre at 3.78 um" in result.stderr
+
+
+def test_planted_jumper_is_reported_by_the_grid(tmp_path):
+    built = planted_copy(tmp_path / "copy", ["dor8_x_jumper_over_vdd.patch", "rail_band_guard_removed.patch"])
+    assert built.returncode == 0, built.stderr
+    lines, faults, _ = run_grid(tmp_path / "grid", {"dor8_k2": tmp_path / "copy" / "build" / "lef" / "dor8_k2.lef"})
+    SUMMARY.append("rail grid with the planted x jumper: " + lines[-1].removeprefix("rail grid: "))
+    assert faults > 0
+    overlaps = [line for line in lines if line.startswith("overlap ")]
+    assert overlaps and all(" dor8_k2 Metal2 OBS: VDD pad " in line for line in overlaps)
 
 
 # comparison
