@@ -171,26 +171,27 @@ A ``when`` that lists more than two states is named by its count.
 
 The rows of lbbit_1 are those of the dual-rail cell, whose Liberty was
 written by ``strakel char lbbit_1`` on commit 4c93f79 and committed as
-0108f6f. That row pair was printed by ``strakel compare`` on commit
-0108f6f, and its kit rows agree with those printed by
-``strakel compare lbbit_1 --kit-only`` on commit 1a19ddb.
+0108f6f. The rows of dor8_k2 and ckpd_4 are those of the drawings that cross
+the VDD rail in poly, whose Liberty was written by ``strakel char`` on commits
+9ea20b1 (dor8_k2) and 96e4dd5 (ckpd_4). The table was printed by
+``strakel compare`` on commit 4e7a207.
 
 =======  ======  ===============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
 Cell     Corner  Side             Area (um2)  Rise (ps)  Rise arc                            Fall (ps)  Fall arc                                    Energy (fJ)  Leakage (nW)
 =======  ======  ===============  ==========  =========  ==================================  =========  ==========================================  ===========  ============
 lbbit_1  typ     strakel          47.174      227.9      B rise to EQO when A&EQI&!EQIN      229.0      B fall to EQO when A&EQI&!EQIN              29.8         0.403
 lbbit_1  typ     kit o21ai_a21oi  61.690      182.1      A fall to EQO when !B&EQI&!EQIN     184.2      B rise to EQON when A&EQI&!EQIN             35.4         0.734
-dor8_k2  typ     strakel          54.432      98.4       D0 rise to Z                        261.3      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  63.4         0.410
+dor8_k2  typ     strakel          47.174      96.8       D0 rise to Z                        275.1      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  66.3         0.454
 dor8_k2  typ     kit nor4_nand2   29.030      120.6      D4 rise to Z                        252.2      D4 fall to Z                                31.2         0.281
-ckpd_4   typ     strakel          14.515      41.2       CK fall to PCK                      38.6       CK rise to PCK                              21.4         0.263
+ckpd_4   typ     strakel          18.144      41.9       CK fall to PCK                      39.2       CK rise to PCK                              22.3         0.263
 ckpd_4   typ     kit inv_4        10.886      36.2       CK fall to PCK                      36.6       CK rise to PCK                              18.8         0.252
 dlatn_1  typ     strakel          25.402      158.8      GN fall to Q                        141.3      D fall to Q                                 39.2         0.195
 dlatn_1  typ     kit dllrq_1      29.030      260.9      GN fall to Q                        209.9      D fall to Q                                 15.3         0.397
 lbbit_1  slow    strakel          47.174      351.2      B rise to EQO when A&EQI&!EQIN      349.3      B fall to EQO when A&EQI&!EQIN              24.3         2.044
 lbbit_1  slow    kit o21ai_a21oi  61.690      274.1      A fall to EQO when !B&EQI&!EQIN     279.6      B rise to EQON when A&EQI&!EQIN             28.2         3.108
-dor8_k2  slow    strakel          54.432      136.3      PCK rise to Z when one of 8 states  395.6      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  49.1         2.117
+dor8_k2  slow    strakel          47.174      132.2      PCK rise to Z when one of 8 states  418.0      PCK fall to Z when D0&D1&D2&D3&D4&D5&D6&D7  52.5         2.211
 dor8_k2  slow    kit nor4_nand2   29.030      169.9      D4 rise to Z                        383.9      D4 fall to Z                                24.9         1.212
-ckpd_4   slow    strakel          14.515      56.3       CK fall to PCK                      52.4       CK rise to PCK                              17.1         1.364
+ckpd_4   slow    strakel          18.144      57.1       CK fall to PCK                      53.1       CK rise to PCK                              17.7         1.364
 ckpd_4   slow    kit inv_4        10.886      51.2       CK fall to PCK                      50.6       CK rise to PCK                              14.8         1.226
 dlatn_1  slow    strakel          25.402      235.5      GN fall to Q                        210.1      D fall to Q                                 31.8         1.023
 dlatn_1  slow    kit dllrq_1      29.030      390.3      GN fall to Q                        315.3      D fall to Q                                 12.7         1.837
@@ -203,11 +204,11 @@ less at typ and 44 % less at slow. Its energy is 2.6 times the kit's by this
 definition, because its GN to Q arcs carry the energy of its own clock
 inverter while the kit latch books that in its GATE_N pin.
 
-dor8_k2 evaluates 22 ps (typ) and 34 ps (slow) sooner than the static OR8 on
+dor8_k2 evaluates 24 ps (typ) and 38 ps (slow) sooner than the static OR8 on
 its slowest input, and precharges in the other phase of the clock, so its
-slower fall (PCK falling, 261 ps typ with every input high) stands against a
-half period, not against the evaluate path. It is 1.9 times the area of the
-two sg13g2_nor4_1 and one sg13g2_nand2_1 and takes twice their energy.
+slower fall (PCK falling, 275 ps typ with every input high) stands against a
+half period, not against the evaluate path. It is 1.6 times the area of the
+two sg13g2_nor4_1 and one sg13g2_nand2_1 and takes 2.1 times their energy.
 
 lbbit_1 is 24 % smaller than its equivalent, takes 16 % less energy (29.8
 against 35.4 fJ typ) and leaks 45 % less at typ. Its slowest arc at this
@@ -215,10 +216,11 @@ point is 45 ps (typ) and 72 ps (slow) slower than the equivalent's. That
 arc, A or B to EQO, runs through four stages, the last two of them the
 small eqln inverter and the EQO NOR, because the slice is sized for the
 chain, where eqln of the top slice reaches no timed output (the Kit-gate
-chain section below gives the chain figures). ckpd_4 is 5 ps slower than
-sg13g2_inv_4 into 6 fF, 33 % larger and takes 14 % more energy. Every figure
-in which a cell does not beat its equivalent stands in signoff/pending
-(plan:lbbit_1:kit, plan:ckpd_4:kit, plan:dor8_k2:kit, plan:dor8_k2:area and
+chain section below gives the chain figures). ckpd_4 is 5.7 ps slower than
+sg13g2_inv_4 into 6 fF, 67 % larger and takes 19 % more energy; it is one
+site wider than its devices need because PCK crosses the VDD rail in poly.
+Every figure in which a cell does not beat its equivalent stands in
+signoff/pending (plan:lbbit_1:kit, plan:ckpd_4:kit, plan:dor8_k2:kit and
 plan:dlatn_1:kit).
 
 The slowest rise of the lbbit_1 equivalent is A falling with B low, through

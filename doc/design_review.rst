@@ -10,11 +10,13 @@ the plan.
 
 Each finding is listed below with its failing case, its severity, the fix and
 the test or signoff item that covers it, together with the step of the plan's
-order of work that builds that test. The project is at step 4, in which
+order of work that builds that test. The project is in step 5.
 lbbit_1, dor8_k2, ckpd_4 and dlatn_1 are characterised at typ and slow by
 ``strakel char``, and signoff's logic, liberty and arcs checks read the
-committed Liberty and Verilog views. cmp8 is simulated in Icarus. A test that does not exist
-yet is marked as not yet run.
+committed Liberty and Verilog views. lbbit_1 is dual rail, every cell keeps
+its rail bands clear and crosses the VDD rail in poly, and pins are judged
+by OpenROAD's own access search. cmp8 is simulated in Icarus, and cmp16 is
+not routed yet. A test that does not exist yet is marked as not yet run.
 
 .. list-table::
    :header-rows: 1
@@ -336,11 +338,23 @@ cells. Its findings follow.
        jumper and another's ``x`` jumper. pdngen gave no warning and
        detailed_route reported no violation at the cell. lbbit_1's strips
        and ckpd_4's PCK jumper cross the rail the same way.
-     - None in the cells in step 3. A poly crossing for ``f`` adds some
-       tens of ohms to the evaluate path, whose margin at typ is 1.6 ps.
-       cmp16's flow must keep the stacks off the three cells, or the cells
-       must cross in poly.
-     - Pending row plan:block:rail_metal2, step 5. Not yet run.
+     - Closed in step 5. dor8_k2 (x and f, redrawn at 13 sites) and ckpd_4
+       (PCK, one site wider) cross the VDD rail in GatPoly through gaps in
+       the ntap strip, and no cell has a shape on Via1 or above within
+       0.43 um of a rail's centre. The shared Magic macros refuse such a
+       shape on every rect and pin and scan the three bands before output.
+       ``strakel grid`` places every cell under the platform's stripes in
+       four orientations and compares the stacks' pads (Metal2 1.84 x
+       0.29 um, inside the rail) with the cells: 24 overlaps and 8 gaps
+       under the spacing on commit 5fca1a1, whose LEF views are those of
+       c5fced1, and none on commit 4e7a207. The poly adds about 2 ps to dor8_k2's D to Z, which
+       the extraction leaves out (plan:dor8_k2:delay).
+     - tests/test_build.py, shapes 0.42 um from a rail's centre refused and
+       0.44 um built at VDD and at both VSS rails, and one painted outside
+       the macros; tests/test_grid.py, the committed views, and
+       tests/faults/dor8_x_jumper_over_vdd.patch, which the build refuses
+       and ``strakel grid`` reports (8 overlaps) once
+       rail_band_guard_removed.patch also takes the guard out of the copy.
    * - G6
      - The lower input bars gave fewer on-track access points than
        ``strakel pins`` counted.
@@ -509,14 +523,18 @@ specification's and is not changed here.
        while OpenROAD's pin_access finds at least three access points for
        every one of them at all fourteen placements. Kit pins of 0.23 to
        0.33 um are reached off the track grid.
-     - None to the rule. The rule is the plan's, so the cells meet it. In
-       step 3 lbbit_1's pins were redrawn and dor8_k2's inputs became
-       1.07 um bars, and every signal pin of the four drawn cells now has
-       two columns at every offset. Whether the plan should ask for the
-       router's own access check instead is left to a change of the plan.
-     - tests/test_pins.py prints the kit cells' figures beside the
-       committed cells' on every run and fails on a committed cell whose
-       pin misses the rule without a pending row; no such row is left.
+     - Closed in step 5. The plan's rule is now OpenROAD's own
+       ``pin_access`` search, and ``strakel pins`` runs it at the fourteen
+       placements and fails a pin with fewer than two access points. Every
+       signal pin of the four drawn cells and of sg13g2_inv_1, nand2_1 and
+       nor4_1 has at least 3 (commit 769d18e, and 71561eb for the redrawn
+       dor8_k2). The count cannot
+       tell a pin of one Via1 landing from a longer one, because the search
+       puts several points a few nm apart on one landing.
+     - tests/test_pins.py, the three kit cells, every committed cell, and
+       a copy of lbbit_1's LEF with Metal2 over A (fails); the case with
+       EQO cut to one landing passes the count and is a listed miss
+       (plan:test:pins_one_landing).
    * - P2
      - The measurement asked for the whole Via1 landing inside one pin
        rectangle.
@@ -593,7 +611,8 @@ specification's and is not changed here.
      - A pin with a shape on Via1 or above fails the rule in its own right,
        and strakel build moves such shapes of Magic's LEF into OBS, so a
        Metal2 jumper on a pin's net is an obstruction.
-     - pin_with_metal2; lef/ckpd_4.lef, whose PCK jumper is in OBS.
+     - pin_with_metal2; the LEF of the first ckpd_4 (commit c5fced1), whose PCK jumper was in
+       OBS.
 
 The reviewer found these cases sound: the offsets {0, 0.06, ..., 0.36} um
 (the flow placed a core at x = 17.76 um, which is 0.12 um off the Metal2
