@@ -9,7 +9,7 @@ Every cell is double height (0.48 x 7.56 um site `DoubleSite`, two kit rows), wi
 | Cell | Function | State |
 |---|---|---|
 | lbbit_1 | dual-rail look-behind bit slice: G = !A & B & !EQIN, EQO = !EQIN & (A ~^ B), EQON = !(EQI & (A ~^ B)), with EQIN = !EQI | drawn and characterised; meets the plan's chain targets at typ (benches/lbbit_chain.sp); smaller than its kit equivalent, with a slower slowest arc at 6 fF (pending) |
-| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um), pull-down network inside a closed p+ ring | drawn in both rows and characterised |
+| dor8_k2 | footed dynamic OR8, strong keeper (W = 0.60 um), pull-down network inside a closed p+ ring | drawn in both rows at 13 sites and characterised; misses the 70 ps evaluate target (pending) |
 | dor8_k1, dor8_nk, dor4_k2 | dynamic OR8 with a weak keeper and with none, dynamic OR4 | not drawn |
 | pgbit_1 | pass-gate ripple slice | not drawn |
 | ckpd_4 | precharge clock driver, drive 4, PCK = !CK | drawn and characterised; slower than sg13g2_inv_4 into 6 fF (pending) |
@@ -106,18 +106,18 @@ The Metal2 and Metal3 boxes of every via of the power nets are compared with eve
 
 The command stops with a one-line message when a LEF, the pdn script or `openroad` is missing, when OpenROAD or pdngen fails, when the grid has no via stack from Metal1, when a line of the results cannot be read, and when some orientation of a cell has a stretch of rail that no stack covers.
 
-`strakel grid` on commit 5fca1a1, with the committed LEF views, took 1.5 s in OpenROAD and 2.0 s in all:
+`strakel grid` was run on the committed LEF views of two commits: 5fca1a1, whose dor8_k2 and ckpd_4 still crossed the VDD rail in Metal2, and 4e7a207, where they cross in poly. It takes about 1 s in OpenROAD and 2 s in all.
 
-| Result | Value |
-|---|---|
-| via stacks from Metal1 | 704 (302 under the core stripes, 402 under the ring) |
-| Metal2 pad of a core stack | 1.84 x 0.29 um, inside the 0.44 um rail in y |
-| Metal3 pad of a core stack | 1.93 x 0.20 um, inside the 0.44 um rail in y |
-| placements | 200 of the four cells, with 800 kit cells |
-| overlaps | 24, all on Metal2 over the VDD rail: dor8_k2 16 (8 on each of the x and f jumpers), ckpd_4 8 (the PCK jumper) |
-| gaps under 0.21 um | 8, dor8_k2 4 and ckpd_4 4, where a jumper passes an end of a pad |
+| Result | 5fca1a1 | 4e7a207 |
+|---|---|---|
+| via stacks from Metal1 | 704 (302 under the core stripes, 402 under the ring) | 704 |
+| Metal2 pad of a core stack | 1.84 x 0.29 um, inside the 0.44 um rail in y | the same |
+| Metal3 pad of a core stack | 1.93 x 0.20 um, inside the 0.44 um rail in y | the same |
+| placements | 200 of the four cells, with 800 kit cells | the same |
+| overlaps | 24, all on Metal2 over the VDD rail: dor8_k2 16 (8 on each of the x and f jumpers), ckpd_4 8 (the PCK jumper) | 0 |
+| gaps under 0.21 um | 8, dor8_k2 4 and ckpd_4 4, where a jumper passes an end of a pad | 0 |
 
-lbbit_1 and dlatn_1 have neither. The counts depend on the 0.96 um step, because a jumper meets a pad at two steps in each orientation. A run of rail_grid.tcl with the platform's tech and cell LEF, which the flow reads, in place of the kit's gave the same pads and counts. tests/test_grid.py runs the check on the committed views and requires no overlap and no gap, so it fails until dor8_k2 and ckpd_4 cross the VDD rail in GatPoly.
+The counts depend on the 0.96 um step, because a jumper meets a pad at two steps in each orientation. A run of rail_grid.tcl with the platform's tech and cell LEF, which the flow reads, in place of the kit's gave the same pads and counts. tests/test_grid.py runs the check on the committed views and requires no overlap and no gap. Its planted case, tests/faults/dor8_x_jumper_over_vdd.patch, puts a Metal2 jumper for x back over dor8_k2's VDD rail in a copy; the build refuses it, and with tests/faults/rail_band_guard_removed.patch also applied the run reports 8 overlaps and 2 gaps.
 
 ## Repository
 
