@@ -139,15 +139,15 @@ The counts depend on the 0.96 um step, because a jumper meets a pad at two steps
 
 `.ci/run` installs what it needs, runs `make test` and prints the wall time of each step at its end. It must finish within 60 minutes on two cores with 10 minutes to spare.
 
-Last measured run: a clean clone of commit 67aa2b6 with a copy of shared/ beside it, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, two cores, exit 0. `strakel char` ran 1714 transients at typ and 1633 at slow, side by side, in 572 s wall (620 to 687 s on three earlier clean clones), above the plan's 7 minutes for the whole library and the goal of 3 minutes for these four cells (pending row plan:budget:char). pytest ran 297 tests, among them the exhaustive cmp8 run in Icarus (65,536 pairs, 0 mismatches), and signoff ended `SIGNOFF OPEN` with every failing item listed in signoff/pending; its spec step now runs the lbbit_chain bench at typ.
+Last measured run: a clean clone of commit bdf569c with a copy of shared/ beside it, `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, two cores, exit 0. `strakel char` ran 1665 transients at typ and 1581 at slow, side by side, in 578 s wall, above the plan's 7 minutes for the whole library and the goal of 3 minutes for these four cells (pending row plan:budget:char). pytest ran 390 tests, among them the exhaustive cmp8 run in Icarus (65,536 pairs, 0 mismatches), OpenROAD's pin access search on the four cells, three kit cells and two case cells (most of the step's time), and the rail grid with and without the planted jumper. signoff ended `SIGNOFF OPEN` with every failing item listed in signoff/pending.
 
 | Step | Wall time (s) |
 |---|---|
-| install (apt check, venv, pip) | 25 |
-| strakel template | 0 |
-| strakel build all | 5 |
+| install (apt check, venv, pip) | 20 |
+| strakel template | 1 |
+| strakel build all | 4 |
 | signoff extract of the four characterised cells | 3 |
-| strakel char, typ and slow | 572 |
-| pytest | 46 |
-| signoff run, whole, with four planted faults | 283 |
-| total | 934 |
+| strakel char, typ and slow | 578 |
+| pytest | 394 |
+| signoff run, whole, with four planted faults | 279 |
+| total | 1279 |
